@@ -1,0 +1,54 @@
+# ------------------------------------------------------------------
+# Makefile  simulation, tests and sign-off of TOLNAR
+# ------------------------------------------------------------------
+PYTHON  ?= python3
+BUILD   := build
+RUN     := $(BUILD)/run
+MODELS  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all test pytest signoff sim calibrate clean
+
+# ------------------------------------------------------------------
+# Whole amplifier at typical
+# ------------------------------------------------------------------
+all: $(BUILD)/tolnar_tt.s2p
+
+$(BUILD)/tolnar_tt.s2p: spice/*.sp benches/sparam.sp benches/fixture.inc measure/*.py
+	$(MAKE) sim BENCH=sparam
+	$(PYTHON) -m measure.touchstone $(RUN)/sparam $@
+
+# One bench at typical, by hand: make sim BENCH=tone
+sim:
+	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name"; exit 2; }
+	mkdir -p $(RUN)/$(BENCH)
+	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
+	  'osdi $(MODELS)/osdi/psp103.osdi' 'osdi $(MODELS)/osdi/r3_cmc.osdi' 'osdi $(MODELS)/osdi/mosvar.osdi' \
+	  'setcs sourcepath = ( $$sourcepath $(MODELS)/models )' > $(RUN)/$(BENCH)/.spiceinit
+	cd $(RUN)/$(BENCH) && ngspice -b $(CURDIR)/benches/$(BENCH).sp > run.log 2>&1 \
+	  || { tail -20 run.log; exit 1; }
+	! grep -E '^(Error|ERROR)|error:|Timestep too small' $(RUN)/$(BENCH)/run.log
+	@grep -E '^[a-z_0-9]+ += ' $(RUN)/$(BENCH)/run.log || true
+	@if [ -f measure/$(BENCH).py ]; then $(PYTHON) -m measure.$(BENCH) $(RUN)/$(BENCH); fi
+
+# ------------------------------------------------------------------
+# Detector calibration, once at typical
+# ------------------------------------------------------------------
+calibrate:
+	$(MAKE) sim BENCH=detector_calibration
+	$(PYTHON) -m measure.calibrate $(RUN)/detector_calibration benches/detector_calibration.inc
+
+# ------------------------------------------------------------------
+# Tests, as CI runs them
+# ------------------------------------------------------------------
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf $(BUILD)

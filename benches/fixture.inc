@@ -1,0 +1,31 @@
+* ------------------------------------------------------------
+* fixture.inc  supplies, bias tee and tester around TOLNAR
+* ------------------------------------------------------------
+* The including deck defines vdd, vdd_d, nren and vcc_ac, and feeds
+* rfin and load itself.
+.include ../spice/tolnar.sp
+
+* supplies
+vvcc vcc 0 dc {vdd} ac {vcc_ac}
+vvdd vddd 0 dc {vdd_d}
+iiref 0 iref dc 100u
+
+* bias tee, from a clean supply equal to vdd
+vtee tee 0 dc {vdd}
+ltee tee teel 5.6u
+rtee teel rfout 0.5
+cblk rfout load 1u
+
+* digital pins, driven through 1 kohm
+vnren nrs 0 dc {nren*vdd_d}
+rnren nrs nr_en 1k
+rtck tck 0 1k
+rtmode tmode 0 1k
+vrst rsts 0 dc {vdd_d}
+rrst rsts rst_n 1k
+
+* tester on TEST
+rtest test 0 1meg
+ctest test 0 50p
+
+xdut rfin rfout vcc vddd 0 iref test tck tmode rst_n nr_en tolnar

@@ -1,0 +1,26 @@
+TOLNAR total power at 2.5 V
+* ------------------------------------------------------------
+* power.sp  power from VCC, VDD, IREF and the bias tee
+* ------------------------------------------------------------
+.include kit_models.inc
+.param vdd=2.5 vdd_d=1.2 nren=1 vcc_ac=0
+.include fixture.inc
+
+rsrc rfin 0 50
+rload load 0 50
+
+.save v(vcc) v(vddd) v(iref) v(tee) i(vvcc) i(vvdd) i(vtee)
+.control
+tran 1n 400n
+let p_vcc = -v(vcc)*i(vvcc)
+let p_vdd = -v(vddd)*i(vvdd)
+let p_tee = -v(tee)*i(vtee)
+let p_iref = v(iref)*100e-6
+meas tran vcc_w avg p_vcc from=300n to=400n
+meas tran vdd_w avg p_vdd from=300n to=400n
+meas tran tee_w avg p_tee from=300n to=400n
+meas tran iref_w avg p_iref from=300n to=400n
+let total_mw = 1000*(vcc_w + vdd_w + tee_w + iref_w)
+print total_mw
+.endc
+.end

@@ -1,0 +1,18 @@
+TOLNAR S-parameters, 0.1 to 60 GHz, NR enabled
+* ------------------------------------------------------------
+* sparam.sp  S-parameters of the whole IP
+* ------------------------------------------------------------
+.include kit_models.inc
+.param vdd=2.5 vdd_d=1.2 nren=1 vcc_ac=0
+.include fixture.inc
+
+v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+v2 load 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+sp lin 600 0.1e9 60e9
+set wr_singlescale
+set wr_vecnames
+wrdata sparam.dat s_1_1 s_2_1 s_1_2 s_2_2
+.endc
+.end
