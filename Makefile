@@ -24,19 +24,19 @@ sim:
 	mkdir -p $(RUN)/$(BENCH)
 	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
 	  'osdi $(MODELS)/osdi/psp103.osdi' 'osdi $(MODELS)/osdi/r3_cmc.osdi' 'osdi $(MODELS)/osdi/mosvar.osdi' \
-	  'setcs sourcepath = ( $$sourcepath $(MODELS)/models )' > $(RUN)/$(BENCH)/.spiceinit
+	  'setcs sourcepath = ( $$sourcepath $(MODELS)/models )' 'option method=gear reltol=1e-4' > $(RUN)/$(BENCH)/.spiceinit
 	cd $(RUN)/$(BENCH) && ngspice -b $(CURDIR)/benches/$(BENCH).sp > run.log 2>&1 \
 	  || { tail -20 run.log; exit 1; }
 	! grep -E '^(Error|ERROR)|error:|Timestep too small' $(RUN)/$(BENCH)/run.log
 	@grep -E '^[a-z_0-9]+ += ' $(RUN)/$(BENCH)/run.log || true
-	@if [ -f measure/$(BENCH).py ]; then $(PYTHON) -m measure.$(BENCH) $(RUN)/$(BENCH); fi
+	@if [ -f measure/$(BENCH).py ] && [ "$(MEASURE)" != no ]; then $(PYTHON) -m measure.$(BENCH) $(RUN)/$(BENCH); fi
 
 # ------------------------------------------------------------------
 # Detector calibration, once at typical
 # ------------------------------------------------------------------
 calibrate:
-	$(MAKE) sim BENCH=detector_calibration
-	$(PYTHON) -m measure.calibrate $(RUN)/detector_calibration benches/detector_calibration.inc
+	$(MAKE) sim BENCH=detector MEASURE=no
+	$(PYTHON) -m measure.calibrate $(RUN)/detector benches/detector_calibration.toml
 
 # ------------------------------------------------------------------
 # Tests, as CI runs them
