@@ -13,6 +13,7 @@ RF_ON = 60e-9          # tone start in the bench
 SETTLE = 10e-9         # averaging span of each level
 PERIOD = 0.1e-9        # one period of the 10 GHz tone
 INCIDENT_W = 4e-6      # -24 dBm, 20 mV peak on 50 ohm
+NO_STEP_V = 1e-6       # largest DET shift read as no step
 
 
 def levels(time, det, start=RF_ON):
@@ -32,7 +33,8 @@ def time_constant(time, det, start=RF_ON):
     smooth = np.convolve(det, np.ones(width) / width, mode="same")
     target = off + (1 - np.exp(-1)) * (on - off)
     crossed = np.nonzero((time > start) & (np.sign(on - off) * (smooth - target) >= 0))[0]
-    if on == off or len(crossed) == 0:
+    # Averages of a flat DET differ by rounding, so a shift below NO_STEP_V is refused rather than timed.
+    if abs(on - off) < NO_STEP_V or len(crossed) == 0:
         raise MeasureError("DET never moves toward its RF-on level")
     return time[crossed[0]] - start
 
@@ -59,14 +61,14 @@ def read_calibration(path=CALIBRATION):
         value = float(table["detector"]["k_v_per_w"])
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise MeasureError(f"{path}: no usable calibration ({error})") from None
-    if not value > 0:
-        raise MeasureError(f"{path}: calibration constant {value} is not positive")
+    if not 0 < value < np.inf:
+        raise MeasureError(f"{path}: calibration constant {value} is not positive and finite")
     return value
 
 
 def reading(folder):
     time, det = need(read(folder / "detector.dat"), "time", "v(xdut.det)")
-    source, load = need(read(folder / "detector_ac.dat"), "v(src)", "v(load)")
+    source, load = need(read(folder / "detector_ac.dat", min_rows=1), "v(src)", "v(load)")
     off, on = levels(time, det)
     return {
         "shift_mv": 1e3 * (on - off),

@@ -12,7 +12,7 @@ class MeasureError(Exception):
     pass
 
 
-def read(path):
+def read(path, min_rows=2):
     """Columns of a table written with wr_singlescale and wr_vecnames.
 
     A name that appears twice in a row is a complex vector (real, then imaginary).
@@ -28,8 +28,8 @@ def read(path):
         rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
     except ValueError as error:
         raise MeasureError(f"{path}: unreadable number ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names) or len(rows) < 2:
-        raise MeasureError(f"{path}: {len(names)} names but rows of another width, or fewer than two rows")
+    if rows.ndim != 2 or rows.shape[1] != len(names) or len(rows) < min_rows:
+        raise MeasureError(f"{path}: {len(names)} names but rows of another width, or fewer than {min_rows} rows")
     if not np.all(np.isfinite(rows)):
         raise MeasureError(f"{path}: a value is not finite")
 

@@ -1,12 +1,12 @@
 * ------------------------------------------------------------
 * nr_cell.sp  common-base negative-resistance cell
 * ------------------------------------------------------------
-* The collector is fed through an outside choke from VNRC and the
+* The collector is fed through outside chokes from VNRC and the
 * base is returned to vbn through the outside inductor Lg.
 .subckt nr_cell in col base vbn tail gnd
 
 * coupling
-xcc in col cap_cmim w=4.8u l=4.8u         ; 35 fF, keeps the choke's low-frequency loss off the base line
+xcc in col cap_cmim w=5.8u l=5.8u         ; 51 fF, C_ek about 11 fF with the choke's own capacitance
 
 * common-base device
 xq1 col base e gnd npn13G2 Nx=2           ; 1.5 mA

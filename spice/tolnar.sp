@@ -1,11 +1,11 @@
 * ------------------------------------------------------------
 * tolnar.sp  whole TOLNAR IP with bias, detector and test access
 * ------------------------------------------------------------
-.include amplifier.sp
-.include bias.sp
-.include detector.sp
-.include test_mux.sp
-.include level_shift.sp
+.include ../spice/amplifier.sp
+.include ../spice/bias.sp
+.include ../spice/detector.sp
+.include ../spice/test_mux.sp
+.include ../spice/level_shift.sp
 
 .subckt tolnar rfin rfout vcc vdd gnd iref test tck tmode rst_n nr_en
 
