@@ -18,10 +18,16 @@ xciref iref gnd cap_cmim w=25.8u l=25.8u                  ; 1 pF against the ben
 xmnp pg iref gnd gnd sg13_hv_nmos w=40u l=2u ng=4         ; 100 uA into the VCCF PMOS reference
 xmnv pv iref gnd gnd sg13_hv_nmos w=40u l=2u ng=4         ; 100 uA into the VCC PMOS reference
 xmnf vbbi iref gnd gnd sg13_hv_nmos w=60u l=2u ng=6       ; 150 uA, follower bias
+xmnr pr iref gnd gnd sg13_hv_nmos w=40u l=2u ng=4         ; 100 uA into the collector-line PMOS reference
 
 * PMOS references
 xmpg pg pg vccf vccf sg13_hv_pmos w=10u l=1u ng=2         ; unit, 10 uA per um
 xmpv pv pv vcc vcc sg13_hv_pmos w=10u l=1u ng=2
+
+* The replica's current source is fed from the collector line's DC,
+* like VCAS. From VCCF its output resistance let 0.24 mA/V of VCC
+* ripple into the replica, which reached RFOUT at -16 dB.
+xmpr pr pr vcol vcol sg13_hv_pmos w=10u l=1u ng=2
 
 * ============================================================
 * VBB from a replica gain cell
@@ -29,7 +35,7 @@ xmpv pv pv vcc vcc sg13_hv_pmos w=10u l=1u ng=2
 * The replica is one emitter of the cell's cascode at the cells'
 * 0.875 mA per emitter, with its lower device held at the cells'
 * Vce by VCAS, so that it self-heats as they do.
-xmprep rep pg vccf vccf sg13_hv_pmos w=87.5u l=1u ng=16   ; 875 uA
+xmprep rep pr vcol vcol sg13_hv_pmos w=87.5u l=1u ng=16   ; 875 uA
 xqrc rep vcas rc gnd npn13G2 Nx=1                          ; cascode at VCAS, as in the cell
 xqr rc rb gnd gnd npn13G2 Nx=1                             ; replica of one CE emitter
 xrrb vbbi rb gnd rppd w=1u l=4.5u b=0 m=1                ; 1.2 kohm, 16 x (R_TG + R_iso), cancels the cells' base-current drop
@@ -99,7 +105,7 @@ xmt2 tail2 tg gnd gnd sg13_lv_nmos w=60u l=0.5u ng=12
 * ============================================================
 xmpbd ibd pg vccf vccf sg13_hv_pmos w=1u l=1u ng=1         ; 10 uA into the detector mirror
 
-xmpsg isg pg vccf vccf sg13_hv_pmos w=4.375u l=1u ng=1     ; replica current / 20
+xmpsg isg pr vcol vcol sg13_hv_pmos w=4.375u l=1u ng=1     ; replica current / 20
 xrsg isg gnd gnd rppd w=1u l=30.6u b=0 m=1                 ; 8 kohm, 0.35 V at 43.75 uA
 
 xmnsn sn tg gnd gnd sg13_lv_nmos w=2u l=0.5u ng=1          ; tail current / 30, gated with the tails
@@ -117,6 +123,7 @@ xwrb rb gnd cparasitic c=2f
 xwrc rc gnd cparasitic c=2f
 xwpg pg gnd cparasitic c=10f
 xwpv pv gnd cparasitic c=10f
+xwpr pr gnd cparasitic c=10f
 xwtg tg gnd cparasitic c=10f
 xwvn vnrc gnd cparasitic c=10f
 xwvb vbn gnd cparasitic c=5f

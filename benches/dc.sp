@@ -1,0 +1,179 @@
+TOLNAR largest HBT collector-emitter voltage, NR enabled and disabled
+* ------------------------------------------------------------
+* dc.sp  every HBT's Vce from the end of short transients
+* ------------------------------------------------------------
+.include kit_models.inc
+.param vdd=2.625 vdd_d=1.32 nren=1 vcc_ac=0
+.include fixture.inc
+
+rsrc rfin 0 50
+rload load 0 50
+
+.save v(xdut.det) v(xdut.detref) v(xdut.vcas) v(xdut.vccf) v(xdut.xamp.c1) v(xdut.xamp.c2)
++ v(xdut.xamp.c5) v(xdut.xamp.c6) v(xdut.xamp.col1) v(xdut.xamp.col2) v(xdut.xamp.xg1.mid) v(xdut.xamp.xg2.mid)
++ v(xdut.xamp.xg3.mid) v(xdut.xamp.xg4.mid) v(xdut.xamp.xnr1.e) v(xdut.xamp.xnr2.e) v(xdut.xbias.rc) v(xdut.xbias.rep)
++ v(xdut.xbias.vbbi) v(xdut.xbias.vbd) v(xdut.xbias.vcd) v(xdut.xbias.vcf) v(xdut.xdet.bias) v(xdut.xdet.col)
++ v(xdut.xdet.colref) v(xdut.xdet.mid)
+
+.control
+let vce_max_v = 0
+foreach state on off
+  tran 2n 2u
+  let last = length(time) - 1
+
+  * gain cells
+  let vce = v(xdut.xamp.xg1.mid)
+  let final = vce[last]
+  echo vce_g1_ce_$state = $&final
+  if final > vce_max_v
+    let vce_max_v = final
+  end
+
+  let vce = v(xdut.xamp.c1) - v(xdut.xamp.xg1.mid)
+  let final = vce[last]
+  echo vce_g1_cb_$state = $&final
+  if final > vce_max_v
+    let vce_max_v = final
+  end
+
+  let vce = v(xdut.xamp.xg2.mid)
+  let final = vce[last]
+  echo vce_g2_ce_$state = $&final
+  if final > vce_max_v
+    let vce_max_v = final
+  end
+
+  let vce = v(xdut.xamp.c2) - v(xdut.xamp.xg2.mid)
+  let final = vce[last]
+  echo vce_g2_cb_$state = $&final
+  if final > vce_max_v
+    let vce_max_v = final
+  end
+
+  let vce = v(xdut.xamp.xg3.mid)
+  let final = vce[last]
+  echo vce_g3_ce_$state = $&final
+  if final > vce_max_v
+    let vce_max_v = final
+  end
+
+  let vce = v(xdut.xamp.c5) - v(xdut.xamp.xg3.mid)
+  let final = vce[last]
+  echo vce_g3_cb_$state = $&final
+  if final > vce_max_v
+    let vce_max_v = final
+  end
+
+  let vce = v(xdut.xamp.xg4.mid)
+  let final = vce[last]
+  echo vce_g4_ce_$state = $&final
+  if final > vce_max_v
+    let vce_max_v = final
+  end
+
+  let vce = v(xdut.xamp.c6) - v(xdut.xamp.xg4.mid)
+  let final = vce[last]
+  echo vce_g4_cb_$state = $&final
+  if final > vce_max_v
+    let vce_max_v = final
+  end
+
+  * NR cells
+  let vce = v(xdut.xamp.col1) - v(xdut.xamp.xnr1.e)
+  let final = vce[last]
+  echo vce_nr1_$state = $&final
+  if final > vce_max_v
+    let vce_max_v = final
+  end
+
+  let vce = v(xdut.xamp.col2) - v(xdut.xamp.xnr2.e)
+  let final = vce[last]
+  echo vce_nr2_$state = $&final
+  if final > vce_max_v
+    let vce_max_v = final
+  end
+
+  * bias
+  let vce = v(xdut.xbias.rep) - v(xdut.xbias.rc)
+  let final = vce[last]
+  echo vce_rep_cb_$state = $&final
+  if final > vce_max_v
+    let vce_max_v = final
+  end
+
+  let vce = v(xdut.xbias.rc)
+  let final = vce[last]
+  echo vce_rep_ce_$state = $&final
+  if final > vce_max_v
+    let vce_max_v = final
+  end
+
+  let vce = v(xdut.xbias.vcf) - v(xdut.xbias.vbbi)
+  let final = vce[last]
+  echo vce_vbb_follower_$state = $&final
+  if final > vce_max_v
+    let vce_max_v = final
+  end
+
+  let vce = v(xdut.vcas) - v(xdut.xbias.vcd)
+  let final = vce[last]
+  echo vce_vcas_diode_$state = $&final
+  if final > vce_max_v
+    let vce_max_v = final
+  end
+
+  let vce = v(xdut.xbias.vbd)
+  let final = vce[last]
+  echo vce_vbn_diode_$state = $&final
+  if final > vce_max_v
+    let vce_max_v = final
+  end
+
+  * detector and replica
+  let vce = v(xdut.xdet.col) - v(xdut.det)
+  let final = vce[last]
+  echo vce_det_follower_$state = $&final
+  if final > vce_max_v
+    let vce_max_v = final
+  end
+
+  let vce = v(xdut.vccf) - v(xdut.xdet.col)
+  let final = vce[last]
+  echo vce_det_load_$state = $&final
+  if final > vce_max_v
+    let vce_max_v = final
+  end
+
+  let vce = v(xdut.xdet.colref) - v(xdut.detref)
+  let final = vce[last]
+  echo vce_ref_follower_$state = $&final
+  if final > vce_max_v
+    let vce_max_v = final
+  end
+
+  let vce = v(xdut.vccf) - v(xdut.xdet.colref)
+  let final = vce[last]
+  echo vce_ref_load_$state = $&final
+  if final > vce_max_v
+    let vce_max_v = final
+  end
+
+  let vce = v(xdut.xdet.bias) - v(xdut.xdet.mid)
+  let final = vce[last]
+  echo vce_det_stack_top_$state = $&final
+  if final > vce_max_v
+    let vce_max_v = final
+  end
+
+  let vce = v(xdut.xdet.mid)
+  let final = vce[last]
+  echo vce_det_stack_bottom_$state = $&final
+  if final > vce_max_v
+    let vce_max_v = final
+  end
+
+  alter vnren dc = 0
+end
+print vce_max_v
+.endc
+.end

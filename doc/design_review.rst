@@ -1,0 +1,60 @@
+.. ------------------------------------------------------------
+.. design_review.rst  review findings and the runs that cover them
+.. ------------------------------------------------------------
+
+Design review
+=============
+
+The plan was reviewed before circuit work by reviewers who had only the
+specification and the plan. A second review of the plan followed, and its
+cases are listed after the first. Each finding names the run that covers
+it. Rows are the specification's, and benches are the files in
+``benches/`` run by ``signoff run signoff/tolnar.toml``.
+
+1. First review
+---------------
+
+The table below gives each finding of the first review.
+
+.. table:: First review
+
+   ==== ======== ================================================ ========================================================= =================================================
+   ID   Severity Failing case                                     Fix                                                       Covered by
+   ==== ======== ================================================ ========================================================= =================================================
+   R1   blocker  NR bandwidth gain out of reach: the edge was set Lines sized for a cut-off near 100 GHz, later 125 pH and   bandwidth bench (nr_bandwidth), sparam to 60 GHz
+                 by the lines' cut-off, not by loss, and Lg       50 fF. Lg resonance above the NR-off edge. NR collector   (rollett_k, rollett_delta), kick (settling),
+                 resonated inside the band                        fed through a choke network. Line equations run first     ``model.nr_bandwidth`` in the model's tests
+   R2   blocker  Gain cell too weak at slow_hot (Nx 2, 3 mA)      CE and CB at Nx 4 and 3.5 mA with no emitter resistor     sparam (s21) at slow_hot, tone (function)
+   R3   major    NR HBT over 1.5 V Vce with its tail off          Collector fed from VNRC, which holds in both NR states    dc bench with NR enabled and disabled (vce,
+                                                                                                                            vce_mismatch)
+   R4   major    Supply ripple through the cells' self-heating    VCAS from the collector line's DC. Replica current        ripple bench (supply_ripple) at every corner,
+                                                                  source also fed from it                                   thermal nodes active
+   R5   major    Detector offset larger than its signal           Reading is DET with RF on less DET with RF off, on the    detector bench (detector_error,
+                                                                  same device. DETREF is a drift check                      detector_mismatch with 8 samples)
+   R6   major    Test readings do not settle, and the tester's    TEST discharged between selections, eight TCK periods     testmode bench (test_mode, test_steps), not built
+                 charge upsets VBB                                of dwell, series resistors at the VBB and DET taps        yet and listed in signoff/pending
+   R7   minor    Replica not self-heated like the cells           Replica is a one-emitter copy of the cascode, with its    power bench (power), dc bench printing each
+                                                                  lower device held at the cells' Vce by VCAS               cell's Vce
+   R8   minor    CPU budget left out faults and drawn cells       Budget redone                                             CI wall time, recorded in the README
+   ==== ======== ================================================ ========================================================= =================================================
+
+2. Second review
+----------------
+
+The second review found two cases by reading the plan. Both held.
+
+.. table:: Second review
+
+   ==== ======== ================================================ ========================================================= =================================================
+   ID   Severity Failing case                                     Fix                                                       Covered by
+   ==== ======== ================================================ ========================================================= =================================================
+   C1   major    NR choke modelled without self-resonance. A      Choke model with winding and substrate capacitance and    bandwidth, sparam and kick benches, all with
+                 realisable 20 nH coil resonates far below the    loss (``spice/choke.sp``). Feed is 0.7 nH at the          ``spice/choke.sp``
+                 band and loads the NR node, so gain, match,      collector and a damped 4 nH behind it. Its capacitance
+                 k and the NR bandwidth gain could all pass on    is counted in C_ek
+                 the ideal model and fail on silicon
+   C2   major    The VBB loop could oscillate without failing any VBB loop compensated at the replica's collector, with    vbb_step bench (vbb_loop, the project's own row)
+                 row, because the small-signal benches linearise  the follower isolated from the 20 pF by 25 ohm. A 10 uA    at every corner
+                 and the kick bench looks only 3 to 4 ns after    step out of VBB runs for 2.5 us, and the swing in the
+                 its pulse                                        last 0.5 us must be under a tenth of the whole swing
+   ==== ======== ================================================ ========================================================= =================================================

@@ -1,0 +1,104 @@
+.. ------------------------------------------------------------
+.. failures.rst  design failures met and their fixes
+.. ------------------------------------------------------------
+
+Design failures
+===============
+
+Each failure below was met in simulation of the schematic at the typical
+corner unless it says otherwise. The note gives the cause and the fix.
+
+1. NR bandwidth gain on the plan's lines
+----------------------------------------
+
+The bandwidth row asks for at least 6% more -3 dB bandwidth with NR
+enabled. Three attempts are recorded.
+
+.. table:: Attempts on the NR bandwidth gain (schematic, typical)
+
+   ======= ============================================== ============ ===================================
+   Attempt Change                                         Gain         Cause of the shortfall
+   ======= ============================================== ============ ===================================
+   1       Plan's lines (150 pH, 60 fF), Lg 400 to 200 pH +0.55%       Edge near 94 GHz set by cut-off
+   2       Lines of 125 pH and 50 fF, Lg 200 pH           +5.3%        Edge 97.7 to 102.9 GHz, NR too weak
+   3       Realisable choke feed, 51 fF coupling, Lg 175p +6.9% (met)  none
+   ======= ============================================== ============ ===================================
+
+The line equations showed the same limit before the cells were tuned. On
+the plan's lines the planned cells give +2.1% and at most +4.1%
+(``python3 -m model.nr_bandwidth model/planned.toml``). On 125 pH and
+50 fF they give +5.2%, and 6% needs 1.74 times the planned NR strength
+(``model/first_cut.toml``). Variants of attempt 2 (Lg of 150 to 300 pH,
+a 5.8 um coupling MIM, 2 mA tails, Nx 3) gave between -2.7% and +5.4%.
+An NR cell of Nx 4 with Lg of 600 pH reported +6.6%, but only through a
+notch in the NR-off response at 61 GHz, which is not a band edge, so it
+was rejected.
+
+2. NR choke without self-resonance
+----------------------------------
+
+The NR collectors were fed through 20 nH of ind_q10, which has no
+self-resonance. A realisable 20 nH spiral resonates near 4.4 GHz and puts
+its capacitance on the NR collector. With the spiral model of
+``spice/choke.sp`` in its place the NR bandwidth gain fell to +0.4%. The
+feed is now a 0.7 nH spiral at the collector (self-resonance 79 GHz) in
+series with a 4 nH spiral damped by 250 ohm, and the coupling MIM grew
+from 35 to 51 fF. This also removed a 1 dB notch near 4.5 GHz from the
+20 nH choke and the coupling MIM. The damped resonance still leaves a dip
+of about 1.7 dB near 35 to 40 GHz and 1.3 dB near 10 GHz.
+
+3. NR cell oscillating on its tail
+----------------------------------
+
+With the NR emitter resistor returned to a bare current sink, the base
+inductance and Cbe oscillated near 5 GHz, and the kick bench read -0.8 dB
+of residue. A 1 pF MIM from the tail to ground gives the emitter resistor
+an AC ground.
+
+4. ngspice crash on the whole IP
+--------------------------------
+
+ngspice stopped with a segmentation fault on every deck of the whole IP.
+``spice/tolnar.sp`` included ``detector.sp`` by bare name, and ngspice
+found ``benches/detector.sp`` first, because it searches the folder of
+the deck's earlier includes. The bench included the IP again, and the
+recursion overflowed the stack. Every include in ``spice/`` now names
+``../spice/NAME.sp``, which resolves to the same file from either folder.
+
+5. VNRC regulator
+-----------------
+
+The VNRC source was sized as if the kit's MOS width were per finger, so it
+gave half the tails' current and VNRC collapsed to 0.19 V. With the
+source corrected, VNRC rose to 2.41 V with NR disabled, because a 40 um
+shunt PMOS could not take the whole 3.3 mA. The tails' 3 mA share of the
+source is now switched with nr_en, so the shunt carries only 0.3 mA in
+both states and VNRC moves by 40 mV between them.
+
+6. Supply ripple through the replica's current source
+------------------------------------------------------
+
+The ripple bench read -16.2 dB against the -20 dB limit, with a peak near
+40 MHz. The replica's 875 uA PMOS source hung from VCCF, and its output
+resistance let about 0.24 mA/V of VCC ripple into the replica, which the
+loop turned into VBB ripple. The source and its reference now hang from
+the collector line's DC (vcol), like VCAS. The bench then read -33.5 dB.
+
+7. Detector
+-----------
+
+A resistor collector load saturated the follower while it sourced the
+tester's charge through the mux, so the collector load is a diode. A
+follower of Nx 1 spread the square-law slope too far over the corners,
+so it is Nx 2. The hold capacitor was resized for a time constant of 2
+to 4 ns.
+
+8. VBB disturbance from the tester
+----------------------------------
+
+When the mux connects the discharged tester load (50 pF) to VBB through
+9.1 kohm, about 100 uA flows out of VBB at first. With the bias's
+25 ohm isolation resistor the vbb_step bench scaled to 100 uA gives a
+dip of 6.8 mV for about 5 ns and 2.5 mV settled. A disturbance over 5 mV
+counts as a step error in the test-mode bench, which is not built yet,
+so this stays open there.
