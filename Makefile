@@ -18,14 +18,21 @@ $(BUILD)/tolnar_tt.s2p: spice/*.sp benches/sparam.sp benches/fixture.inc measure
 	$(MAKE) sim BENCH=sparam
 	$(PYTHON) -m measure.touchstone $(RUN)/sparam $@
 
-# One bench at typical, by hand: make sim BENCH=tone
+# One bench at typical, by hand: make sim BENCH=tone [VDD=2.625]
+VDD     ?= 2.5
+VDD_D   ?= 1.2
+
+# signoff supplies vdd and vdd_d to the decks, so a hand run gets a copy
+# of the deck with them set and its includes made absolute.
 sim:
 	@test -n "$(BENCH)" || { echo "usage: make sim BENCH=name"; exit 2; }
 	mkdir -p $(RUN)/$(BENCH)
 	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
 	  'osdi $(MODELS)/osdi/psp103.osdi' 'osdi $(MODELS)/osdi/r3_cmc.osdi' 'osdi $(MODELS)/osdi/mosvar.osdi' \
 	  'setcs sourcepath = ( $$sourcepath $(MODELS)/models )' 'option method=gear reltol=1e-4' > $(RUN)/$(BENCH)/.spiceinit
-	cd $(RUN)/$(BENCH) && ngspice -b $(CURDIR)/benches/$(BENCH).sp > run.log 2>&1 \
+	sed -e '1a .param vdd=$(VDD) vdd_d=$(VDD_D)' -e 's#^\.include \([^/]\)#.include $(CURDIR)/benches/\1#' \
+	  benches/$(BENCH).sp > $(RUN)/$(BENCH)/deck.sp
+	cd $(RUN)/$(BENCH) && ngspice -b deck.sp > run.log 2>&1 \
 	  || { tail -20 run.log; exit 1; }
 	! grep -E '^(Error|ERROR)|error:|Timestep too small' $(RUN)/$(BENCH)/run.log
 	@grep -E '^[a-z_0-9]+ += ' $(RUN)/$(BENCH)/run.log || true

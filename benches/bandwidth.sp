@@ -3,7 +3,7 @@ TOLNAR -3 dB bandwidth with NR enabled and disabled
 * bandwidth.sp  S21 to 120 GHz, NR on and off
 * ------------------------------------------------------------
 .include kit_models.inc
-.param vdd=2.5 vdd_d=1.2 nren=1 vcc_ac=0
+.param nren=1 vcc_ac=0
 .include fixture.inc
 
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50

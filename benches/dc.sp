@@ -3,7 +3,7 @@ TOLNAR largest HBT collector-emitter voltage, NR enabled and disabled
 * dc.sp  every HBT's Vce from the end of short transients
 * ------------------------------------------------------------
 .include kit_models.inc
-.param vdd=2.625 vdd_d=1.32 nren=1 vcc_ac=0
+.param nren=1 vcc_ac=0
 .include fixture.inc
 
 rsrc rfin 0 50

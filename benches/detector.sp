@@ -3,7 +3,7 @@ TOLNAR detector reading at 10 GHz, RF off then on
 * detector.sp  detector shift, time constant and S21 at 10 GHz
 * ------------------------------------------------------------
 .include kit_models.inc
-.param vdd=2.5 vdd_d=1.2 nren=1 vcc_ac=0
+.param nren=1 vcc_ac=0
 .include fixture.inc
 
 * -24 dBm incident from 50 ohm (INCIDENT_W of measure/detector.py), switched on at 60 ns

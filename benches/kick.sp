@@ -3,7 +3,7 @@ TOLNAR settling after a 20 ps input pulse, NR enabled
 * kick.sp  pulse response of the whole IP
 * ------------------------------------------------------------
 .include kit_models.inc
-.param vdd=2.5 vdd_d=1.2 nren=1 vcc_ac=0
+.param nren=1 vcc_ac=0
 .include fixture.inc
 
 vsrc src 0 dc 0 pulse(0 0.2 0.2n 5p 5p 10p 100n)

@@ -3,7 +3,7 @@ TOLNAR noise figure at 10 GHz from .noise
 * noise.sp  noise figure against a 50 ohm source
 * ------------------------------------------------------------
 .include kit_models.inc
-.param vdd=2.5 vdd_d=1.2 nren=1 vcc_ac=0
+.param nren=1 vcc_ac=0
 .include fixture.inc
 
 vsrc src 0 dc 0 ac 1

@@ -3,7 +3,7 @@ TOLNAR total power at 2.5 V
 * power.sp  power from VCC, VDD, IREF and the bias tee
 * ------------------------------------------------------------
 .include kit_models.inc
-.param vdd=2.5 vdd_d=1.2 nren=1 vcc_ac=0
+.param nren=1 vcc_ac=0
 .include fixture.inc
 
 rsrc rfin 0 50

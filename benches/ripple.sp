@@ -3,7 +3,7 @@ TOLNAR supply ripple from VCC to RFOUT
 * ripple.sp  AC from the VCC pin to the 50 ohm load
 * ------------------------------------------------------------
 .include kit_models.inc
-.param vdd=2.5 vdd_d=1.2 nren=1 vcc_ac=1
+.param nren=1 vcc_ac=1
 .include fixture.inc
 
 rsrc rfin 0 50

@@ -3,7 +3,7 @@ TOLNAR S-parameters, 0.1 to 60 GHz, NR enabled
 * sparam.sp  S-parameters of the whole IP
 * ------------------------------------------------------------
 .include kit_models.inc
-.param vdd=2.5 vdd_d=1.2 nren=1 vcc_ac=0
+.param nren=1 vcc_ac=0
 .include fixture.inc
 
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50

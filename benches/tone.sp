@@ -3,7 +3,7 @@ TOLNAR transient gain of 2, 10 and 20 GHz tones
 * tone.sp  three tones through the whole IP
 * ------------------------------------------------------------
 .include kit_models.inc
-.param vdd=2.5 vdd_d=1.2 nren=1 vcc_ac=0
+.param nren=1 vcc_ac=0
 .include fixture.inc
 
 * -30 dBm a tone into 50 ohm

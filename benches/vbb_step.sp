@@ -3,7 +3,7 @@ TOLNAR VBB loop response to a current step
 * vbb_step.sp  10 uA step out of VBB, 2.5 us of decay
 * ------------------------------------------------------------
 .include kit_models.inc
-.param vdd=2.5 vdd_d=1.2 nren=1 vcc_ac=0
+.param nren=1 vcc_ac=0
 .include fixture.inc
 
 rsrc rfin 0 50

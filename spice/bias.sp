@@ -71,16 +71,17 @@ xqbn vbd vbd gnd gnd npn13G2 Nx=1
 xcbn vbn gnd cap_cmim w=57.7u l=57.7u                      ; 2 x 5 pF
 xcbn2 vbn gnd cap_cmim w=57.7u l=57.7u
 
-* VNRC is a shunt regulator. A fixed 0.3 mA flows into it, plus the
+* VNRC is a shunt regulator. A fixed 0.6 mA flows into it, plus the
 * tails' 3 mA while NR is enabled, and a PMOS follower takes what the
 * NR collectors leave, so VNRC holds with the tails on or off.
-xmpnr vnrc pv vcc vcc sg13_hv_pmos w=30u l=1u ng=4          ; 0.3 mA, the shunt's share
+xmpnr vnrc pv vcc vcc sg13_hv_pmos w=60u l=1u ng=8          ; 0.6 mA, the shunt's share, 4 sigma of tail mismatch
 xmpnrs vnrc pvs vcc vcc sg13_hv_pmos w=300u l=1u ng=32      ; 3 mA, the two tails' share, gated
-xmpvon pv nrb pvs vcc sg13_hv_pmos w=4u l=0.45u ng=1        ; passes the PMOS reference when enabled
+xmpvon pv nrb pvs vcc sg13_hv_pmos w=4u l=0.45u ng=1        ; transmission gate passes the PMOS reference when enabled,
+xmnvon pv nr_en_h pvs gnd sg13_hv_nmos w=2u l=0.45u ng=1    ; the NMOS for ss and cold, where the reference sits near 0.9 V
 xmpvoff pvs nr_en_h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1  ; holds the 3 mA source off when disabled
 xmsh gnd vg vnrc vnrc sg13_hv_pmos w=200u l=0.45u ng=20     ; shunt follower, VNRC = vg + |Vgs|
 xmpvg vg pg vccf vccf sg13_hv_pmos w=2.5u l=1u ng=1         ; 25 uA
-xrvg vg gnd gnd rhigh w=1u l=24u b=0 m=1                    ; 36 kohm, 0.9 V
+xrvg vg gnd gnd rppd w=0.5u l=58u b=0 m=1                   ; 30 kohm, 0.75 V, rppd since rhigh spreads by 40% over corners
 xcvg vg gnd cap_cmim w=25.8u l=25.8u                        ; 1 pF
 xcnr1 vnrc gnd cap_cmim w=57.7u l=57.7u                     ; 2 x 5 pF on VNRC
 xcnr2 vnrc gnd cap_cmim w=57.7u l=57.7u
@@ -88,8 +89,8 @@ xcnr2 vnrc gnd cap_cmim w=57.7u l=57.7u
 * ============================================================
 * NR tails, gated by nr_en_h
 * ============================================================
-xmptr tref pg vccf vccf sg13_hv_pmos w=5u l=1u ng=1        ; 50 uA
-xmntr tref tref gnd gnd sg13_lv_nmos w=2u l=0.5u ng=1      ; tail reference, 1 to 30
+xmptr tref pg vccf vccf sg13_hv_pmos w=10u l=1u ng=2       ; 100 uA
+xmntr tref tref gnd gnd sg13_lv_nmos w=4u l=0.5u ng=1      ; tail reference, 1 to 15
 
 xmninv nrb nr_en_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1  ; enable inverter
 xmpinv nrb nr_en_h vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
