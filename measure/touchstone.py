@@ -22,9 +22,12 @@ def write(folder, target):
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        print("usage: python3 -m measure.touchstone RUN_FOLDER TARGET.s2p", file=sys.stderr)
+        sys.exit(2)
     try:
         figures = write(sys.argv[1], sys.argv[2])
-    except (MeasureError, IndexError) as error:
+    except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
     print(f"{sys.argv[2]}: schematic S-parameters at typical, 0.1 to 60 GHz")

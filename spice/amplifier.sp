@@ -6,6 +6,8 @@
 .include ../spice/gain_cell.sp
 .include ../spice/nr_cell.sp
 
+* Full sections of 125 pH on 50 fF of cell and pad capacitance give
+* 50 ohm and a cut-off near 127 GHz, so the edge is set by loss.
 .subckt amplifier rfin rfout vbb vcas vcol vnrc vbn tail1 tail2 gnd
 + l_line=125p l_nr=76.25p l_mid=27.5p l_g=175p l_choke=0.7n l_feed=4n
 
@@ -48,7 +50,7 @@ xce2 c4 gnd cap_cmim w=2.7u l=2.7u
 
 * collector termination, no DC to ground
 xrtd ct vcol gnd rsil w=4u l=26u b=0 m=1     ; 50 ohm
-xctd1 vcol gnd cap_cmim w=57.7u l=57.7u      ; 4 x 5 pF, vcol is the line's DC for VCAS
+xctd1 vcol gnd cap_cmim w=57.7u l=57.7u      ; 4 x 5 pF, vcol feeds VCAS and the replica
 xctd2 vcol gnd cap_cmim w=57.7u l=57.7u
 xctd3 vcol gnd cap_cmim w=57.7u l=57.7u
 xctd4 vcol gnd cap_cmim w=57.7u l=57.7u
