@@ -8,7 +8,10 @@
 * supplies
 vvcc vcc 0 dc {vdd} ac {vcc_ac}
 vvdd vddd 0 dc {vdd_d}
-iiref 0 iref dc 100u
+
+* IREF source, 100 uA up to its 1.5 V compliance, 10 Mohm out
+biref 0 iref i=100u*max(0, 1 - exp((v(iref) - 1.5)/0.02))
+riref iref 0 10meg
 
 * bias tee, from a clean supply equal to vdd
 vtee tee 0 dc {vdd}

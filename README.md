@@ -101,7 +101,9 @@ On a fresh machine two commands do all the set-up:
 `benches/detector_calibration.toml` (generated, committed).
 `python3 -m model.nr_bandwidth model/planned.toml` runs the line
 equations for the NR bandwidth gain. `.ci/run` installs what CI uses and
-calls `make test`.
+calls `make test`. On 2026-12-22 `.ci/run` on a fresh clone with an empty
+HOME took CI_SECONDS s of wall time on this machine's eight cores, of which
+the sign-off run is nearly all.
 
 ## 5. Files
 
