@@ -47,31 +47,31 @@ The ports are listed below.
 ## 3. Results
 
 Every figure below is from the schematic (no layout is drawn yet), made by
-`signoff run signoff/tolnar.toml` on 2026-12-22, which ended in SIGNOFF
-OPEN. The corners are tt (2.5 V, 27 C), slow_hot (ss, 2.375 V, 85 C),
+`signoff run signoff/tolnar.toml` in `.ci/run` on 2026-12-22, which ended
+in SIGNOFF OPEN. The corners are tt (2.5 V, 27 C), slow_hot (ss, 2.375 V, 85 C),
 slow_cold (ss, 2.375 V, -20 C) and fast_cold (ff, 2.625 V, -20 C). The
 dc rows run at 2.625 V at every corner. Mismatch rows use fixed seeds at
 typical.
 
 | Row | Limit | Typical | Worst | Worst at |
 |---|---|---|---|---|
-| S21, 1 to 22 GHz | at least 8 dB | 13.50 dB | 11.07 dB | slow_hot |
+| S21, 1 to 22 GHz | at least 8 dB | 13.49 dB | 11.07 dB | slow_hot |
 | S11, 1 to 15 GHz | at most -7 dB | -12.50 dB | -10.92 dB | fast_cold |
 | S22, 1 to 15 GHz | at most -7 dB | -21.39 dB | -14.49 dB | slow_hot |
-| Rollett k, 0.1 to 60 GHz | above 1 | 5.46 | 3.17 | fast_cold |
+| Rollett k, 0.1 to 60 GHz | above 1 | 5.47 | 3.18 | fast_cold |
 | \|Delta\|, 0.1 to 60 GHz | below 1 | 0.54 | 0.60 | fast_cold |
 | VCC ripple at RFOUT, 1 MHz to 1 GHz | at most -20 dB | -34.3 dB | -31.7 dB | fast_cold |
-| Largest HBT Vce, 2.625 V | at most 1.5 V | 1.366 V | 1.426 V | slow_hot |
-| Largest HBT Vce, 20 mismatch samples | at most 1.5 V | | 1.395 V | tt |
-| NR bandwidth gain (typical only) | at least 6% | 7.26% (95.6 to 102.6 GHz) | | |
+| Largest HBT Vce, 2.625 V | at most 1.5 V | 1.366 V | 1.425 V | slow_hot |
+| Largest HBT Vce, 20 mismatch samples | at most 1.5 V | | 1.394 V | tt |
+| NR bandwidth gain (typical only) | at least 6% | 7.24% | | |
 | Detector prediction of S21 at 10 GHz | within 1.5 dB | 0.00 dB (calibrated here) | 0.79 dB | slow_hot |
 | Detector prediction, 8 mismatch samples | within 1.5 dB | | 0.12 dB | tt |
-| Detector time constant | under 20 ns | 4.26 ns | 5.77 ns | slow_hot |
-| Power at 2.5 V (typical only) | at most 70 mW | 50.7 mW | | |
+| Detector time constant | under 20 ns | 4.26 ns | 5.78 ns | slow_hot |
+| Power at 2.5 V (typical only) | at most 70 mW | 50.6 mW | | |
 | Tone gain, 2, 10 and 20 GHz, whole IP | at least 8 dB | 13.46 dB | 11.27 dB | slow_hot |
 | Kick residue 3 to 4 ns after 20 ps | at most -30 dB | -50.8 dB | -48.7 dB | fast_cold |
-| S21 with 20 mismatch samples | at least 8 dB | | 12.99 dB | tt |
-| VBB loop decay after a 10 uA step | at most 0.1 | 5e-9 | 4e-8 | slow_cold |
+| S21 with 20 mismatch samples | at least 8 dB | | 12.98 dB | tt |
+| VBB loop decay after a 10 uA step | at most 0.1 | 6e-9 | 4e-8 | slow_cold |
 | Noise figure at 10 GHz (stretch) | at most 6 dB | 6.68 dB | 7.36 dB | slow_cold |
 | Gain ripple, 1 to 22 GHz (stretch) | at most 1 dB | 0.63 dB | 2.01 dB | slow_hot |
 
@@ -102,7 +102,7 @@ On a fresh machine two commands do all the set-up:
 `python3 -m model.nr_bandwidth model/planned.toml` runs the line
 equations for the NR bandwidth gain. `.ci/run` installs what CI uses and
 calls `make test`. On 2026-12-22 `.ci/run` on a fresh clone with an empty
-HOME took CI_SECONDS s of wall time on this machine's eight cores, of which
+HOME took 278 s of wall time on this machine's eight cores, of which
 the sign-off run is nearly all.
 
 ## 5. Files
