@@ -21,7 +21,7 @@ enabled. Three attempts are recorded.
    ======= ============================================== ============ ===================================
    1       Plan's lines (150 pH, 60 fF), Lg 400 to 200 pH +0.55%       Edge near 94 GHz set by cut-off
    2       Lines of 125 pH and 50 fF, Lg 200 pH           +5.3%        Edge 97.7 to 102.9 GHz, NR too weak
-   3       Realisable choke feed, 51 fF coupling, Lg 175p +6.9% (met)  none
+   3       Realisable choke feed, 51 fF coupling, Lg 175p +7.2% (met)  none
    ======= ============================================== ============ ===================================
 
 The line equations showed the same limit before the cells were tuned. On
@@ -72,8 +72,21 @@ The VNRC source was sized as if the kit's MOS width were per finger, so it
 gave half the tails' current and VNRC collapsed to 0.19 V. With the
 source corrected, VNRC rose to 2.41 V with NR disabled, because a 40 um
 shunt PMOS could not take the whole 3.3 mA. The tails' 3 mA share of the
-source is now switched with nr_en, so the shunt carries only 0.3 mA in
-both states and VNRC moves by 40 mV between them.
+source is now switched with nr_en, so the shunt carries only its own
+share in both states and VNRC moves by 40 mV between them.
+
+Three more faults of this regulator showed at the corners:
+
+- The shunt's gate was set by 25 uA in an rhigh resistor, which spreads
+  by about 40% over the corners. At slow_cold and 2.625 V, VNRC rose to
+  2.0 V and the NR HBT saw 1.60 V. The resistor is now rppd (10%).
+- With a 0.3 mA share, a few mismatch samples of the dc bench had tails
+  drawing more than the source gave, and VNRC collapsed to 0.3 V. The
+  share is now 0.6 mA and the tail reference device is twice the area.
+- The gated source's reference was passed by a PMOS alone. At slow_cold
+  the reference sits near 0.9 V, the PMOS did not pass it, the tails
+  took VNRC down and the operating point failed, so tone gave no value.
+  The pass switch is now a transmission gate.
 
 6. Supply ripple through the replica's current source
 ------------------------------------------------------
@@ -93,7 +106,16 @@ follower of Nx 1 spread the square-law slope too far over the corners,
 so it is Nx 2. The hold capacitor was resized for a time constant of 2
 to 4 ns.
 
-8. VBB disturbance from the tester
+8. Bench supplies at the corners
+--------------------------------
+
+The first decks set ``vdd`` and ``vdd_d`` in their own ``.param`` line.
+ngspice takes the last definition, so every bench ran at 2.5 V whatever
+the corner. The decks now leave both to the sign-off run, and
+``make sim`` writes a copy of the deck with the typical values for runs
+by hand.
+
+9. VBB disturbance from the tester
 ----------------------------------
 
 When the mux connects the discharged tester load (50 pF) to VBB through
