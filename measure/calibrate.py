@@ -30,8 +30,11 @@ def calibrate(folder, target):
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        print("usage: python3 -m measure.calibrate RUN_FOLDER TARGET.toml", file=sys.stderr)
+        sys.exit(2)
     try:
         print(f"k_v_per_w = {calibrate(sys.argv[1], sys.argv[2]):.6g}")
-    except (MeasureError, IndexError) as error:
+    except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

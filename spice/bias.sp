@@ -7,7 +7,7 @@
 * ============================================================
 * supply filter and reference
 * ============================================================
-xrf vcc vccf gnd rppd w=20u l=2.6u b=0 m=1               ; about 40 ohm, 50 mV at 1.3 mA
+xrf vcc vccf gnd rppd w=20u l=2.6u b=0 m=1               ; about 40 ohm, 30 mV at 0.75 mA
 xcf1 vccf gnd cap_cmim w=57.7u l=57.7u                    ; 2 x 5 pF, corner near 400 MHz
 xcf2 vccf gnd cap_cmim w=57.7u l=57.7u
 
@@ -74,7 +74,7 @@ xcbn2 vbn gnd cap_cmim w=57.7u l=57.7u
 * VNRC is a shunt regulator. A fixed 0.6 mA flows into it, plus the
 * tails' 3 mA while NR is enabled, and a PMOS follower takes what the
 * NR collectors leave, so VNRC holds with the tails on or off.
-xmpnr vnrc pv vcc vcc sg13_hv_pmos w=60u l=1u ng=8          ; 0.6 mA, the shunt's share, 4 sigma of tail mismatch
+xmpnr vnrc pv vcc vcc sg13_hv_pmos w=60u l=1u ng=8          ; 0.6 mA, the shunt's share, margin for tail mismatch
 xmpnrs vnrc pvs vcc vcc sg13_hv_pmos w=300u l=1u ng=32      ; 3 mA, the two tails' share, gated
 xmpvon pv nrb pvs vcc sg13_hv_pmos w=4u l=0.45u ng=1        ; transmission gate passes the PMOS reference when enabled,
 xmnvon pv nr_en_h pvs gnd sg13_hv_nmos w=2u l=0.45u ng=1    ; the NMOS for ss and cold, where the reference sits near 0.9 V
