@@ -7,16 +7,16 @@ SIM     := $(BUILD)/sim
 TYPICAL := --corner tt --samples 0
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff calibrate crossings clean gds layout-png
+.PHONY: all test pytest signoff calibrate crossings clean gds layout-png rtl datasheet model
 
 # ------------------------------------------------------------------
 # Whole amplifier at typical
 # ------------------------------------------------------------------
-all: gds $(BUILD)/tolnar_tt.s2p
+all: gds rtl $(BUILD)/tolnar_tt.s2p
 
 # signoff sim exits 1 on a missed row as well as on a failed run, so these
 # recipes read its log and stop only when the bench printed no figures.
-$(BUILD)/tolnar_tt.s2p: gds spice/*.sp benches/sparam.sp benches/fixture.inc measure/*.py
+$(BUILD)/tolnar_tt.s2p: gds rtl spice/*.sp benches/sparam.sp benches/fixture.inc measure/*.py
 	@mkdir -p $(SIM)
 	signoff sim signoff/tolnar.toml sparam $(TYPICAL) --out $(SIM)/sparam 2>&1 | tee $(SIM)/sparam.log
 	grep -Eq '^sparam tt: [a-z_0-9]+=' $(SIM)/sparam.log
@@ -27,7 +27,7 @@ $(BUILD)/tolnar_tt.s2p: gds spice/*.sp benches/sparam.sp benches/fixture.inc mea
 # ------------------------------------------------------------------
 # Without a calibration the detector's post exits non-zero. That failure is
 # let through, and calibrate reads the run's own tables.
-calibrate: gds
+calibrate: gds rtl
 	@mkdir -p $(SIM)
 	signoff sim signoff/tolnar.toml detector $(TYPICAL) --out $(SIM)/detector 2>&1 | tee $(SIM)/detector.log
 	grep -Eq '^detector tt: ([a-z_0-9]+=|the post of bench detector exited)' $(SIM)/detector.log
@@ -40,6 +40,30 @@ crossings:
 	$(PYTHON) crossings/run.py
 
 # ------------------------------------------------------------------
+# Model against the extracted core at every corner
+# ------------------------------------------------------------------
+MODEL_CORNERS := tt slow_hot slow_cold fast_cold
+
+model: gds rtl
+	@mkdir -p $(BUILD)/model
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim signoff/tolnar.toml model --corner $$corner --samples 0 --out $(BUILD)/model/$$corner 2>&1 | tee $(BUILD)/model/$$corner.log; \
+		grep -Eq "^model $$corner: s21_error_db=" $(BUILD)/model/$$corner.log || exit 1; \
+	done
+	$(PYTHON) -m model.plot $(BUILD)/model doc/img/model_s21.png
+
+# ------------------------------------------------------------------
+# Datasheet from the last sign-off runs
+# ------------------------------------------------------------------
+# Reads the run folders that `make signoff` leaves and simulates nothing.
+RUNS ?= $(BUILD)/signoff
+
+datasheet:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
+	$(PYTHON) -m doc.datasheet.plots --run $(RUNS)/tolnar
+	$(PYTHON) -m doc.datasheet.generate --runs $(RUNS)
+
+# ------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------
 gds:
@@ -50,6 +74,23 @@ layout-png: gds
 	$(PYTHON_EXE) layout/plot.py
 
 # ------------------------------------------------------------------
+# Sequencer for ngspice's d_cosim
+# ------------------------------------------------------------------
+# tolnar.sp loads this from $$ROOT in every bench of the whole IP.
+# vlnggen names its library after the first *.v source, so with
+# SystemVerilog sources it writes one called .so, which is renamed here.
+VLNGGEN := $(BUILD)/rtl/vlnggen
+
+rtl: $(BUILD)/rtl/tolnar_seq_cosim.so
+
+$(BUILD)/rtl/tolnar_seq_cosim.so: rtl/tolnar_seq_cosim.sv rtl/tolnar_seq.sv
+	rm -rf $(VLNGGEN) && mkdir -p $(VLNGGEN)
+	cd $(VLNGGEN) && ngspice vlnggen -- -sv --top-module tolnar_seq_cosim $(abspath $^) > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	@test -f $(VLNGGEN)/.so || { cat $(VLNGGEN)/vlnggen.log; echo "vlnggen wrote no library"; exit 1; }
+	mv $(VLNGGEN)/.so $@
+
+# ------------------------------------------------------------------
 # Tests, as CI runs them
 # ------------------------------------------------------------------
 test: pytest signoff
@@ -57,7 +98,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: gds rtl
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

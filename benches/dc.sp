@@ -12,7 +12,7 @@ rload load 0 50
 .save v(xdut.det) v(xdut.detref) v(xdut.vcas) v(xdut.vccf) v(xdut.xamp.c1) v(xdut.xamp.c2)
 + v(xdut.xamp.c5) v(xdut.xamp.c6) v(xdut.xamp.xnr1.col) v(xdut.xamp.xnr2.col) v(xdut.xamp.xg1.mid) v(xdut.xamp.xg2.mid)
 + v(xdut.xamp.xg3.mid) v(xdut.xamp.xg4.mid) v(xdut.xamp.xnr1.e) v(xdut.xamp.xnr2.e) v(xdut.xbias.rc) v(xdut.xbias.rep)
-+ v(xdut.xbias.vbbi) v(xdut.xamp.xnr1.x) v(xdut.xamp.xnr2.x) v(xdut.pcas) v(xdut.xbias.vcd) v(xdut.xbias.vcf) v(xdut.xdet.bias) v(xdut.xdet.col)
++ v(xdut.xbias.vbbi) v(xdut.xamp.xnr1.x) v(xdut.xamp.xnr2.x) v(xdut.pcas) v(xdut.xbias.vcd) v(xdut.xbias.vcf) v(xdut.xbias.vcfs) v(xdut.vbbs) v(xdut.xdet.bias) v(xdut.xdet.col)
 + v(xdut.xdet.colref) v(xdut.xdet.mid)
 
 .control
@@ -112,6 +112,13 @@ foreach state on off
   let vce = v(xdut.xbias.vcf) - v(xdut.xbias.vbbi)
   let final = vce[last]
   echo vce_vbb_follower_$state = $&final
+  if final > vce_max_v
+    let vce_max_v = final
+  end
+
+  let vce = v(xdut.xbias.vcfs) - v(xdut.vbbs)
+  let final = vce[last]
+  echo vce_vbb_copy_$state = $&final
   if final > vce_max_v
     let vce_max_v = final
   end

@@ -22,8 +22,10 @@ cblk rfout load 1u
 * digital pins, driven through 1 kohm
 vnren nrs 0 dc {nren*vdd_d}
 rnren nrs nr_en 1k
-rtck tck 0 1k
-rtmode tmode 0 1k
+vtck tcks 0 dc 0
+rtck tcks tck 1k
+vtmode tmodes 0 dc 0
+rtmode tmodes tmode 1k
 vrst rsts 0 dc {vdd_d}
 rrst rsts rst_n 1k
 

@@ -1,6 +1,6 @@
-TOLNAR noise figure at 10 GHz from .noise
+TOLNAR noise figure, 1 to 22 GHz, from .noise
 * ------------------------------------------------------------
-* noise.sp  noise figure against a 50 ohm source
+* noise.sp  noise figure against a 50 ohm source, 1 to 22 GHz
 * ------------------------------------------------------------
 .include kit_models.inc
 .param nren=1 vcc_ac=0
@@ -17,9 +17,15 @@ rtemp tempc 0 1meg
 op
 let kelvin = v(tempc) + 273.15
 set kelvin = "$&kelvin"
-noise v(load) vsrc lin 1 10e9 10e9
+noise v(load) vsrc lin 22 1e9 22e9
 setplot noise1
-let nf_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*$kelvin*50))
+let nf_sweep_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*$kelvin*50))
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat nf_sweep_db
+
+* 10 GHz is the tenth point of the 1 GHz grid.
+let nf_db = nf_sweep_db[9]
 print nf_db
 .endc
 .end

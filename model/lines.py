@@ -68,6 +68,8 @@ UNIT_SCALE = {
     "ghz": 1e9,
     "ms":  1e-3,
     "ohm": 1.0,
+    "uh":  1e-6,
+    "uf":  1e-6,
 }
 
 # Each key gives its allowed range in the file's own unit and whether it
@@ -129,17 +131,17 @@ def check_number(where, value, low, high):
     return float(value)
 
 
-def unknown_key_message(section, key):
+def unknown_key_message(schema, section, key):
     stem, _, unit = key.rpartition("_")
-    for known in SCHEMA[section]:
+    for known in schema[section]:
         if known.rpartition("_")[0] == stem and stem:
             return (f"{section}.{key}: unit '{unit}' is not accepted, "
                     f"give it as {section}.{known}")
     return f"{section}.{key}: unknown key"
 
 
-def read_parameters(path):
-    """Read and check a parameter file, returning values in SI units.
+def read_checked(path, schema):
+    """Read a parameter file against a schema, returning values in SI units.
 
     The result maps each section to a dict keyed by the stem of each key
     (l_ph becomes l, in henry). Lists become numpy arrays.
@@ -153,18 +155,18 @@ def read_parameters(path):
         raise ParameterError(f"{path}: not valid TOML ({error})") from error
 
     for section in raw:
-        if section not in SCHEMA:
+        if section not in schema:
             raise ParameterError(f"{path}: unknown section [{section}]")
 
     params = {}
-    for section, keys in SCHEMA.items():
+    for section, keys in schema.items():
         if section not in raw:
             raise ParameterError(f"{path}: section [{section}] is missing")
         if not isinstance(raw[section], dict):
             raise ParameterError(f"{path}: [{section}] must be a table")
         for key in raw[section]:
             if key not in keys:
-                raise ParameterError(f"{path}: {unknown_key_message(section, key)}")
+                raise ParameterError(f"{path}: {unknown_key_message(schema, section, key)}")
 
         values = {}
         for key, (low, high, is_list) in keys.items():
@@ -183,6 +185,12 @@ def read_parameters(path):
             else:
                 values[stem] = check_number(where, value, low, high) * scale
         params[section] = values
+    return params
+
+
+def read_parameters(path):
+    """Read and check a parameter file of the line-equation run."""
+    params = read_checked(path, SCHEMA)
 
     # Tables
     for section, (freq_key, value_key) in TABLES.items():

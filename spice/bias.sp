@@ -2,7 +2,7 @@
 * bias.sp  supply-filtered bias mirror from IREF
 * ------------------------------------------------------------
 .subckt bias vcc gnd iref nr_en_h vccf vcol vline vnf vbb vcas pcas pen
-+ ibd isg isn vsup
++ ibd isg isn vsup vbbs
 
 * ============================================================
 * supply filter and reference
@@ -51,6 +51,14 @@ xqf vcf rep vbbi gnd npn13G2 Nx=1                          ; follower, sources t
 xrcf vccf vcf gnd rppd w=1u l=10.2u b=0 m=1                   ; 2.7 kohm, keeps the follower's Vce under 1.4 V
 xriso vbbi vbb gnd rsil w=8u l=26u b=0 m=1                 ; 25 ohm R_iso, 2.5 mV for 100 uA out of VBB
 
+* VBB sense copy
+* The tester reads VBB through a second follower on the same base, so
+* that the charge of its 50 pF never leaves VBB. Read straight off VBB
+* through 9.1 kohm, that charge dipped VBB by 6 mV.
+xqfs vcfs rep vbbs gnd npn13G2 Nx=1                        ; copy of xqf
+xrcfs vccf vcfs gnd rppd w=1u l=10.2u b=0 m=1              ; 2.7 kohm, as xrcf
+xmnfs vbbs iref gnd gnd sg13_hv_nmos w=70u l=2u ng=7       ; 175 uA, xqf's sink plus the cells' base current
+
 * ============================================================
 * VCAS from the collector line's DC
 * ============================================================
@@ -93,11 +101,11 @@ xmpbd ibd pg vccf vccf sg13_hv_pmos w=1u l=1u ng=1         ; 10 uA into the dete
 xmpsg isg pr vcol vcol sg13_hv_pmos w=4.375u l=1u ng=1     ; replica current / 20
 xrsg isg gnd gnd rppd w=1u l=30.6u b=0 m=1                 ; 8 kohm, 0.35 V at 43.75 uA
 
-* ISN is a 1:32 copy of one cell's feed, gated with the cells.
-xmsws tops pen vnf vnf sg13_hv_pmos w=4u l=0.45u ng=1       ; switch copy
-xr1s tops xs gnd rppd w=1u l=25u b=0 m=1                    ; 6.5 kohm, 32 x r1
-xmcs isn pcas xs xs sg13_lv_pmos w=1.5u l=0.35u ng=1        ; cascode copy
-xrsn isn gnd gnd rppd w=0.5u l=38u b=0 m=1                  ; 20 kohm, ISN near the collectors' 1 V
+* ISN is a 1:16 copy of one cell's feed, gated with the cells.
+xmsws tops pen vnf vnf sg13_hv_pmos w=8u l=0.45u ng=2       ; switch copy
+xr1s tops xs gnd rppd w=1u l=12.5u b=0 m=1                  ; 3.3 kohm, 16 x r1
+xmcs isn pcas xs xs sg13_lv_pmos w=3u l=0.35u ng=1          ; cascode copy
+xrsn isn gnd gnd rppd w=1u l=38u b=0 m=1                    ; 10 kohm, 0.5 us with the tester's 50 pF
 
 xrsu1 vcc vsup gnd rppd w=1u l=9.5u b=0 m=1                ; 2.5 kohm, VCC / 2
 xrsu2 vsup gnd gnd rppd w=1u l=9.5u b=0 m=1
@@ -111,4 +119,5 @@ xwpg pg gnd cparasitic c=10f
 xwpr pr gnd cparasitic c=10f
 xwvc vcas gnd cparasitic c=5f
 xwpc pcas gnd cparasitic c=10f
+xwvs vbbs gnd cparasitic c=5f
 .ends bias

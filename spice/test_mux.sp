@@ -32,10 +32,19 @@ xn7 in7 s7 test gnd sg13_hv_nmos w=20u l=0.45u ng=2
 xp7 in7 s7b test vcc sg13_hv_pmos w=40u l=0.45u ng=4
 
 * discharge
-xnd test dis gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2   ; 50 pF from 2.6 V to under 1 mV in 0.2 us
+* The level shifters switch on fast and off slow, so a select that opens
+* on the same TCK edge as the discharge closes would overlap it by 1.4 ns.
+* The discharge gate therefore rises through a weak pull-up.
+xmpd1 disd dis vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1
+xmnd1 disd dis gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+xmpd2 disg disd vcc vcc sg13_hv_pmos w=0.5u l=8u ng=1     ; slow rise, the gate passes 1 V about 10 ns after dis
+xmnd2 disg disd gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1    ; fast release
+xnd test disg gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2   ; 50 pF from 2.6 V to under 1 mV in 0.2 us
 
 * wire loads
 xwt test gnd cparasitic c=20f
+xwdd disd gnd cparasitic c=1f
+xwdg disg gnd cparasitic c=2f
 xw0 tap0 gnd cparasitic c=3f
 xw1 tap1 gnd cparasitic c=3f
 xw6 tap6 gnd cparasitic c=3f

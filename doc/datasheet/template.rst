@@ -1,0 +1,243 @@
+.. ------------------------------------------------------------
+.. template.rst  text of the TOLNAR datasheet
+.. ------------------------------------------------------------
+
+TOLNAR loss-compensated distributed amplifier
+=============================================
+
+1. Description
+--------------
+
+TOLNAR is a four-cell distributed amplifier in IHP SG13G2, delivered as hard
+IP for a broadband microwave receiver. It gives at least 8 dB of gain from 1
+to 22 GHz between 50 ohm ports, and a production tester reads its test mode
+at DC.
+
+Four npn13G2 cascode gain cells sit on two artificial 50 ohm lines of 125 pH
+and 50 fF sections. Each cell loads the base line with a conductance that
+rises with frequency, so the line's loss rises too. Two common-base
+negative-resistance (NR) cells are placed in the middle of the base line as
+T sections, and their negative conductance, which also rises with
+frequency, cancels part of that loss and extends the -3 dB bandwidth. The
+collector line carries matching capacitors at the same positions, so both
+lines keep equal delay.
+
+Each NR cell has its own collector feed, a 48/0.35 um LV PMOS cascode over
+200 ohm with an HV enable switch behind the resistor. The feed hangs from
+the collector line's DC through an RC filter, and no coil touches the
+collector. A mirror from IREF biases the whole IP. An emitter-follower
+square-law detector reads the output level, and an 8:1 MOS mux brings the
+detector and the bias nodes to the TEST pin. The line inductors and the NR
+cells' base inductors are lumped models with a Q of 10 at 20 GHz, placed
+outside the drawn cells.
+
+The block diagram is shown below.
+
+::
+
+   base line   RFIN--C_IN--L/2--G1--L--G2--L'--NR1--Lm--NR2--L'--G3--L--G4--L/2--R_TG--VBB
+                                   |      |       |          |       |      |
+   collector   vcol--R_TD--L/2-----G1--L--G2--L'--Ce---Lm----Ce--L'--G3--L--G4--L/2--RFOUT
+   line          |   (vline)                                                          |
+               C_TD                                       bias tee and load ----------+--C_TAP--detector
+
+   bias (from IREF): VBB, VCAS (from vline), NR feed supply vnf (from vcol), pcas, VCCF, sense voltages
+                     --> test_mux (8:1) --> TEST
+   NR_EN --> level_shift --> NR feed switches and pcas
+
+2. Ports
+--------
+
+The ports of the IP are listed below.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 14 12 18 56
+
+   * - Port
+     - Kind
+     - Level
+     - Use
+   * - RFIN
+     - RF in
+     - 50 ohm
+     - DC-blocked on chip by C_IN (10 pF)
+   * - RFOUT
+     - RF out
+     - 50 ohm
+     - DC feed from an external bias tee at the VCC voltage
+   * - VCC
+     - supply
+     - 2.375 to 2.625 V
+     - Bias, NR feeds, detector, mux and level shifters
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V
+     - Sequencer and level-shifter inputs
+   * - GND
+     - ground
+     - 0 V
+     - Common and substrate
+   * - IREF
+     - bias in
+     - 100 uA
+     - Reference current, sourced from outside
+   * - TEST
+     - analog out
+     - 0 to VCC
+     - Test-mode reading into the tester's 1 Mohm and 50 pF, open in mission mode
+   * - TCK
+     - digital in
+     - VDD
+     - Tester clock, 2 MHz at most
+   * - TMODE
+     - digital in
+     - VDD
+     - Test mode when high
+   * - RST_N
+     - digital in
+     - VDD
+     - Asynchronous reset, active low
+   * - NR_EN
+     - digital in
+     - VDD
+     - NR enable in mission mode
+
+3. Operating conditions
+-----------------------
+
+${ranges}
+The reference current of 100 uA is sourced into IREF from outside, and the
+source must comply up to 1.5 V. The output line takes its DC from a bias tee
+at the VCC voltage.
+
+The sign-off corners are listed below. The slow corners take the kit's
+worst-case resistors, capacitors and HBTs, and the fast corner its
+best-case ones. Rows that the specification gives at typical only run at
+tt, and the DC headroom rows run at the highest supply at every corner.
+
+${corners}
+4. Electrical characteristics
+-----------------------------
+
+Every figure in this section comes from one of the sign-off runs listed
+below. Minimum and maximum are taken over the corners that the run
+simulated, and the typical value is the one at tt. Mismatch rows use fixed
+seeds at tt and have no typical value. In the source column, *extracted
+core* means that the gain and NR cells are their extracted layouts while the
+other blocks are simulated from their schematics, and *extracted cell*
+means the drawn cell alone.
+
+${runs}
+4.1 Binding rows
+~~~~~~~~~~~~~~~~
+
+${binding}
+4.2 Additional rows
+~~~~~~~~~~~~~~~~~~~
+
+${own}
+4.3 Stretch rows
+~~~~~~~~~~~~~~~~
+
+The stretch rows are printed and gate nothing. The noise figure is an
+estimate from ``.noise``.
+
+${stretch}
+4.4 Drawn cells
+~~~~~~~~~~~~~~~
+
+The gain cell's transconductance and the NR cell's admittance at its tap,
+with its feed, are judged on the extracted cells alone.
+
+${cells}
+4.5 Unmet rows
+~~~~~~~~~~~~~~
+
+${unmet}
+4.6 Plots
+~~~~~~~~~
+
+${plots}
+The detector's transfer against input power is not plotted, because the
+detector testbench drives one fixed level.
+
+5. Test mode
+------------
+
+With TMODE low every mux select and the TEST discharge are off, and the NR
+enable follows NR_EN. With TMODE high the sequencer steps on TCK through the
+eight selections below. Each selection is preceded by one TCK period with
+every select open and TEST discharged to ground, so that no two mux inputs
+are ever joined and no input is charged from the tester's 50 pF. Each
+selection then dwells for eight TCK periods, and the tester reads TEST at
+the end of the dwell. Taking TMODE or RST_N low restarts the sequence at
+step 0.
+
+.. list-table:: Test sequence
+   :header-rows: 1
+   :widths: 10 10 80
+
+   * - Step
+     - NR enable
+     - Mux input
+   * - 0
+     - 1
+     - DET, detector output
+   * - 1
+     - 1
+     - DETREF, detector replica
+   * - 2
+     - 1
+     - ISG, gain-cell bias current
+   * - 3
+     - 1
+     - ISN, NR bias current
+   * - 4
+     - 0
+     - ISN, NR bias current with NR disabled
+   * - 5
+     - 1
+     - ISD, detector bias current
+   * - 6
+     - 1
+     - VSUP, supply node divided by two
+   * - 7
+     - 1
+     - VBB, base-line bias
+
+${test}
+6. Layout
+---------
+
+Only the gain and NR cells are drawn, by ``layout/core.py`` with the kit's
+PCells, and ``make gds`` writes them into ``build/gds/``. The line inductors
+and the base inductors stay outside the cells as models, so each cell's RF
+ports sit on its edge where the coils land. The gain cell's CB device is
+placed directly above its CE device, so the cascode's mid node is one short
+strap.
+
+${layout}
+.. figure:: img/gain_cell_layout.png
+   :alt: gain cell layout
+
+   Gain cell, drawn by ``layout/core.py`` (``make layout-png``).
+
+.. figure:: img/nr_cell_layout.png
+   :alt: NR cell layout
+
+   NR cell, drawn by ``layout/core.py`` (``make layout-png``).
+
+7. Model
+--------
+
+The Python model builds both lines from T-section ABCD matrices with the
+inductors' resistance, and loads them with the gain cell's two-port and the
+NR cell's admittance from block simulations at the same corner. ``make
+model`` writes, for each corner, the model's S-parameters into
+``build/model/tolnar_CORNER_model.s2p`` and those of the whole amplifier on
+transistors into ``build/model/tolnar_CORNER.s2p``. Both are Touchstone
+files with port 1 at RFIN and port 2 at RFOUT, and can be read by any
+circuit simulator or by scikit-rf (``skrf.Network``).
+
+${model}

@@ -1,0 +1,27 @@
+# ------------------------------------------------------------------
+# model_negative_design.toml  C_e with its sign lost
+# ------------------------------------------------------------------
+
+[line]
+l_line_ph  = 125.0
+l_nr_ph    = 107.5
+l_mid_ph   = 90.0
+l_g_ph     = 175.0
+q          = 10.0
+q_freq_ghz = 20.0
+c_e_ff     = -36.0
+
+[input]
+c_in_pf    = 10.0
+c_wire_ff  = 3.0
+
+[terminations]
+c_vbb_pf   = 20.0
+c_td_pf    = 20.0
+c_wire_ff  = 3.0
+
+[output]
+c_rfout_ff = 11.0
+l_tee_uh   = 5.6
+r_tee_ohm  = 0.5
+c_block_uf = 1.0
