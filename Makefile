@@ -7,7 +7,7 @@ SIM     := $(BUILD)/sim
 TYPICAL := --corner tt --samples 0
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff calibrate crossings clean gds layout-png rtl datasheet model
+.PHONY: all test pytest signoff calibrate crossings clean gds layout-png rtl datasheet model detector-transfer
 
 # ------------------------------------------------------------------
 # Whole amplifier at typical
@@ -36,7 +36,7 @@ calibrate: gds rtl
 # ------------------------------------------------------------------
 # Crossings, outside CI
 # ------------------------------------------------------------------
-crossings:
+crossings: gds rtl
 	$(PYTHON) crossings/run.py
 
 # ------------------------------------------------------------------
@@ -53,6 +53,19 @@ model: gds rtl
 	$(PYTHON) -m model.plot $(BUILD)/model doc/img/model_s21.png
 
 # ------------------------------------------------------------------
+# Detector transfer, -36 to -15 dBm at typical
+# ------------------------------------------------------------------
+# The post's error figures assume -24 dBm, so its missed rows at the other
+# levels are let through; the recipe stops only when a run printed nothing.
+DET_LEVELS := 10m,14m,20m,28m,40m,56m,80m,113m
+
+detector-transfer: gds rtl
+	@mkdir -p $(BUILD)
+	signoff sim signoff/tolnar.toml detector $(TYPICAL) --at det_vpk=$(DET_LEVELS) -j 4 \
+		--out $(BUILD)/detector_transfer 2>&1 | tee $(BUILD)/detector_transfer.log
+	test $$(grep -Ec '^detector tt det_vpk=[0-9.]+m?: shift_mv=' $(BUILD)/detector_transfer.log) = 8
+
+# ------------------------------------------------------------------
 # Datasheet from the last sign-off runs
 # ------------------------------------------------------------------
 # Reads the run folders that `make signoff` leaves and simulates nothing.
@@ -60,7 +73,7 @@ RUNS ?= $(BUILD)/signoff
 
 datasheet:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
-	$(PYTHON) -m doc.datasheet.plots --run $(RUNS)/tolnar
+	$(PYTHON) -m doc.datasheet.plots --run $(RUNS)/tolnar --detector $(BUILD)/detector_transfer
 	$(PYTHON) -m doc.datasheet.generate --runs $(RUNS)
 
 # ------------------------------------------------------------------

@@ -6,8 +6,10 @@ TOLNAR detector reading at 10 GHz, RF off then on
 .param nren=1 vcc_ac=0
 .include fixture.inc
 
-* -24 dBm incident from 50 ohm (INCIDENT_W of measure/detector.py), switched on at 60 ns
-vsrc src 0 dc 0 ac 1 sin(0 40m 10e9 60n)
+* -24 dBm incident from 50 ohm (INCIDENT_W of measure/detector.py), switched on at 60 ns.
+* make detector-transfer sweeps det_vpk. The post's error figures hold at 40 mV only.
+.param det_vpk=40m
+vsrc src 0 dc 0 ac 1 sin(0 {det_vpk} 10e9 60n)
 rsrc src rfin 50
 rload load 0 50
 

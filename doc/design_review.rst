@@ -84,7 +84,8 @@ named in ``doc/failures.rst``.
                                                                   90 pH and C_e 36 fF
    F4   blocker  A spiral between feed and collector resonates    No coil touches the collector                             bandwidth bench to 120 GHz, NR on and off
                  in band
-   F5   major    Test mode disturbs VBB by 6 to 7.4 mV            Not built yet: the sequencer and test-mode bench come      testmode bench (test_mode), listed in
-                                                                  with the model and the datasheet                          signoff/pending
+   F5   major    Test mode disturbs VBB by 6 to 7.4 mV            VBB is read through a copy of its follower (xqfs, on the  testmode bench (test_mode) at every corner, VBB
+                                                                  replica's base, 175 uA), so the tester's charge never     moves at most 0.19 mV while TEST is loaded
+                                                                  leaves VBB
    ==== ======== ================================================ ========================================================= =================================================
 

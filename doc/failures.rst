@@ -212,3 +212,41 @@ off the cascode's gate is grounded, so the HV enable switch's leakage at
 85 C reaches the collector and biases the HBT a little. A pull-down on
 the switch's drain while disabled would hold the collector at ground.
 It is not mended yet and stands in signoff/pending.
+
+
+16. Test-mode readings
+----------------------
+
+The first runs of benches/testmode.sp (the whole IP, one sequence at TCK
+2 MHz with the tester's 1 Mohm and 50 pF) found three faults. VBB read
+straight through its 9.1 kohm tap dipped 6.1 mV at typical while TEST
+charged, against 5 mV (F5 of the design review). VBB is now read through
+a copy of its follower on the replica's base, and moves under 0.2 mV. ISN
+came from a 1:32 copy of the feed into 20 kohm, whose 1 us with the
+tester's load left TEST 3.2% low after eight periods. It is now a 1:16
+copy into 10 kohm (1.0% low, from the tester's own load). The level
+shifters switch on fast and off slowly, so the discharge closed 1.4 ns
+before the select it follows had opened. The discharge gate now rises
+through a weak pull-up, and passes 1 V 4 to 9 ns after the select's gate
+has fallen below 0.7 V (testmode runs at the four corners).
+
+17. The sequencer in ngspice
+----------------------------
+
+Four faults came from d_cosim rather than from the circuit. An
+adc_bridge with two thresholds gives x between them, and 0 to x to 1 is
+two rising edges of TCK, so the sequence ran twice as fast: the bridges
+now have one threshold. Icarus's libvvp runs once in an ngspice process,
+so the second analysis of the dc, startup, detector and bandwidth benches
+found the sequencer with no ports and was voided: the netlist loads
+Verilator's build of the same RTL, and Icarus runs the RTL benches.
+d_cosim holds every output at 0 through an operating point, which
+disabled NR in the AC, S-parameter and noise benches: a sg13g2_mux2_1
+ahead of the NR level shifter takes NR_EN from the pin while TMODE is
+low. With the 0.1 ns output edges of the bare load the transient stopped
+at a d_cosim event with a timestep near 1e-21 s, whatever else was
+changed (the output delay, the largest step, the tolerances, the
+integration method, kit buffer cells at the outputs, Verilator for
+Icarus). With 0.3 ns edges (65 fF of load with its route) it runs at
+every corner.
+

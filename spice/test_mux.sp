@@ -37,7 +37,7 @@ xp7 in7 s7b test vcc sg13_hv_pmos w=40u l=0.45u ng=4
 * The discharge gate therefore rises through a weak pull-up.
 xmpd1 disd dis vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1
 xmnd1 disd dis gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
-xmpd2 disg disd vcc vcc sg13_hv_pmos w=0.5u l=8u ng=1     ; slow rise, the gate passes 1 V about 10 ns after dis
+xmpd2 disg disd vcc vcc sg13_hv_pmos w=0.5u l=8u ng=1     ; slow rise, 1 V 4 to 9 ns after the select is below 0.7 V
 xmnd2 disg disd gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1    ; fast release
 xnd test disg gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2   ; 50 pF from 2.6 V to under 1 mV in 0.2 us
 

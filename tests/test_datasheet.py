@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from doc.datasheet import generate
+from doc.datasheet import generate, plots
 from doc.datasheet.generate import DatasheetError
 
 ROOT = Path(__file__).parent.parent
@@ -109,3 +109,20 @@ def test_command_names_the_missing_file_and_exits_non_zero(tmp_path):
     assert done.returncode != 0
     assert "values.csv: no such file" in done.stderr
     assert not (tmp_path / "datasheet.rst").exists()
+
+
+# ------------------------------------------------------------------
+# Detector transfer levels
+# ------------------------------------------------------------------
+def test_detector_level_from_folder_name():
+    assert plots.source_peak("tt_det_vpk_20m") == pytest.approx(0.02)
+    assert plots.source_peak("tt_det_vpk_113m") == pytest.approx(0.113)
+    # 40 mV open-circuit peak from 50 ohm is 20 mV on the matched input, 4 uW
+    assert plots.incident_dbm(0.04) == pytest.approx(-23.98, abs=0.01)
+    assert plots.incident_dbm(0.08) - plots.incident_dbm(0.04) == pytest.approx(6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["tt_det_vpk_", "tt_det_vpk_2x0m", "tt_det_vpk_-20m", "tt"])
+def test_detector_level_garbled_fails(name):
+    with pytest.raises(DatasheetError):
+        plots.source_peak(name)

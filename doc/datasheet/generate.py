@@ -44,6 +44,7 @@ PLOTS = [
     ("sparam.png", "S21, S11 and S22 of the whole IP at each corner, with the specification's limits over their bands"),
     ("bandwidth.png", "S21 of the whole IP to 120 GHz with NR enabled and disabled, at tt"),
     ("noise.png", "Noise figure of the whole IP from 1 to 22 GHz at tt, estimated from .noise"),
+    ("detector.png", "DET shift against the power incident at RFIN at 10 GHz and tt (``make detector-transfer``)"),
 ]
 MODEL_PLOT = "model_s21.png"
 

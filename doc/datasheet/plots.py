@@ -7,11 +7,13 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 import matplotlib.pyplot as plt
 from PIL import Image
 
 from doc.datasheet.generate import (
     CONFIGS, IMAGES, RUNS, TYPICAL, DatasheetError, at, netlists, read_config, read_report, run_command, run_date)
+from measure import detector
 from measure.bandwidth import edge
 from measure.sparam import GHZ, db
 from measure.wrdata import MeasureError, need, read
@@ -134,6 +136,63 @@ def noise_plot(folder, config, title, out):
     save(figure, out / "noise.png")
 
 
+SUFFIX = {"m": 1e-3, "u": 1e-6}
+SOURCE_OHM = 50
+
+
+def source_peak(name):
+    """Peak source voltage from a run folder named as signoff names it (tt_det_vpk_20m)."""
+    text = name.rpartition("det_vpk_")[2]
+    scale = SUFFIX.get(text[-1:], 1.0)
+    try:
+        value = float(text[:-1] if text[-1:] in SUFFIX else text) * scale
+    except ValueError:
+        raise at(Path(name), 0, "no det_vpk value in the folder's name") from None
+    if not value > 0:
+        raise at(Path(name), 0, "det_vpk must be positive")
+    return value
+
+
+def incident_dbm(peak):
+    """Power that a source of this open-circuit peak delivers into a matched 50 ohm."""
+    return 10 * np.log10((peak / 2) ** 2 / (2 * SOURCE_OHM) / 1e-3)
+
+
+def detector_plot(folder, out):
+    runs = sorted((folder / "spec" / "detector").glob(f"{TYPICAL}_det_vpk_*"))
+    if len(runs) < 3:
+        raise at(folder, 0, "fewer than three detector levels; run `make detector-transfer` first")
+    title = (f"Detector transfer at {TYPICAL}, 10 GHz, extracted core\n"
+             f"make detector-transfer ({run_date(runs[0] / 'run.sp')})")
+    points = []
+    for run in runs:
+        try:
+            shift = detector.reading(run)["shift_mv"]
+        except MeasureError as error:
+            raise at(run, 0, f"unreadable ({error})") from None
+        points.append((incident_dbm(source_peak(run.name)), shift))
+    points.sort()
+    power, shift = np.array(points).T
+    if np.any(shift <= 0):
+        raise at(folder, 0, "a DET shift is not positive")
+
+    # square law through the calibration level
+    reference = incident_dbm(0.04)
+    anchor = np.interp(reference, power, np.log10(shift))
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    axis.semilogy(power, shift, color="black", marker="o", markersize=3, linewidth=1, label="DET shift")
+    axis.semilogy(power, 10 ** (anchor + (power - reference) / 10), color="grey", linestyle="--",
+                  linewidth=0.8, label="square law through -24 dBm")
+    axis.set_xlabel("Power incident at RFIN, 10 GHz (dBm)", fontsize=8)
+    axis.set_ylabel("DET shift (mV)", fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+    axis.set_title(title, fontsize=8)
+    figure.tight_layout()
+    save(figure, out / "detector.png")
+
+
 # ============================================================
 # command
 # ============================================================
@@ -141,6 +200,8 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="draw the datasheet's plots from the whole IP's run")
     parser.add_argument("--run", default=str(RUNS / "tolnar"), help="run folder of the whole IP")
     parser.add_argument("--out", default=str(IMAGES), help="folder for the PNG files")
+    parser.add_argument("--detector", default=str(RUNS.parent / "detector_transfer"),
+                        help="signoff sim folder of the detector at several levels")
     options = parser.parse_args(arguments)
     folder, out = Path(options.run), Path(options.out)
     try:
@@ -157,6 +218,11 @@ def main(arguments=None):
         sparam_plot(folder, config, f"S-parameters at each corner\n{run}", out)
         bandwidth_plot(folder, f"S21 with NR enabled and disabled at {TYPICAL}\n{run}", out)
         noise_plot(folder, config, f"Noise figure at {TYPICAL}, estimated from .noise\n{run}", out)
+
+        transfer = Path(options.detector)
+        if not transfer.is_dir():
+            raise at(transfer, 0, "no detector runs; run `make detector-transfer` first")
+        detector_plot(transfer, out)
     except DatasheetError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -42,8 +42,9 @@ The block diagram is shown below.
                C_TD                                       bias tee and load ----------+--C_TAP--detector
 
    bias (from IREF): VBB, VCAS (from vline), NR feed supply vnf (from vcol), pcas, VCCF, sense voltages
-                     --> test_mux (8:1) --> TEST
-   NR_EN --> level_shift --> NR feed switches and pcas
+                     (DET, DETREF, ISG, ISN, ISD, VSUP, a copy of VBB) --> test_mux (8:1) --> TEST
+   TCK, TMODE, RST_N, NR_EN --> tolnar_seq --> level_shift (x9) --> mux selects, TEST discharge
+   NR_EN, tolnar_seq's nr_en --> mux2 (by TMODE) --> level_shift --> NR feed switches and pcas
 
 2. Ports
 --------
@@ -159,20 +160,22 @@ ${unmet}
 ~~~~~~~~~
 
 ${plots}
-The detector's transfer against input power is not plotted, because the
-detector testbench drives one fixed level.
-
 5. Test mode
 ------------
 
 With TMODE low every mux select and the TEST discharge are off, and the NR
-enable follows NR_EN. With TMODE high the sequencer steps on TCK through the
-eight selections below. Each selection is preceded by one TCK period with
-every select open and TEST discharged to ground, so that no two mux inputs
-are ever joined and no input is charged from the tester's 50 pF. Each
-selection then dwells for eight TCK periods, and the tester reads TEST at
-the end of the dwell. Taking TMODE or RST_N low restarts the sequence at
-step 0.
+enable follows NR_EN. With TMODE high the sequencer (``rtl/tolnar_seq.sv``,
+on sg13g2_stdcell) steps on TCK through the eight selections below. Each
+selection is preceded by one TCK period with every select open. TEST is
+discharged to ground in the first half of that period, so that no two mux
+inputs are ever joined and no input is charged from the tester's 50 pF.
+Each selection then dwells for eight TCK periods, and the tester reads
+TEST at the end of the dwell. A step takes 4.5 us at 2 MHz. Taking TMODE
+or RST_N low restarts the sequence at step 0. The tester's 1 Mohm reads
+TEST up to 1.1% below the selected node, through the 9.1 kohm taps of
+DET, DETREF and the VBB copy and through the sources of ISG (8 kohm) and
+ISN (10 kohm). VBB is read through a copy of its follower, so the
+tester's charge never leaves VBB.
 
 .. list-table:: Test sequence
    :header-rows: 1
@@ -204,7 +207,7 @@ step 0.
      - VSUP, supply node divided by two
    * - 7
      - 1
-     - VBB, base-line bias
+     - VBB, base-line bias, through a copy of its follower
 
 ${test}
 6. Layout

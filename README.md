@@ -9,8 +9,14 @@ base line cancel the line's rising loss and extend the -3 dB bandwidth.
 
 Every analog block is transistors on the kit. The gain and NR cells are
 drawn, and every bench simulates their extracted netlists; the other
-blocks are simulated from their schematics. The test-mode sequencer, the
-Python model and the datasheet are not built yet (see `signoff/pending`).
+blocks are simulated from their schematics. A small SystemVerilog
+sequencer on sg13g2_stdcell steps the test mux and the NR enable on the
+tester's clock, and runs in every whole-IP bench through ngspice's
+d_cosim. A Python model rebuilds the amplifier from block simulations at
+each corner. The datasheet, `doc/datasheet.rst`, is generated from the
+last sign-off runs by `make datasheet`, and holds every row with its
+minimum, typical and maximum, the test sequence, the drawn cells and the
+model's Touchstone files.
 
 ## 1. Block diagram
 
@@ -22,8 +28,9 @@ Python model and the datasheet are not built yet (see `signoff/pending`).
              C_TD                                       bench bias tee and load ----+--C_TAP--detector
 
  bias (from IREF): VBB, VCAS (from vline), NR feed supply vnf (from vcol), pcas, VCCF, sense voltages
-                   --> test_mux (8:1) --> TEST
- NR_EN --> level_shift --> NR feed switches and pcas
+                   (DET, DETREF, ISG, ISN, ISD, VSUP, a copy of VBB) --> test_mux (8:1) --> TEST
+ TCK, TMODE, RST_N, NR_EN --> tolnar_seq --> level_shift (x9) --> mux selects, TEST discharge
+ NR_EN, tolnar_seq's nr_en --> mux2 (by TMODE) --> level_shift --> NR feed switches and pcas
 ```
 
 Each NR cell carries its own collector feed: a 48/0.35 um LV PMOS cascode
@@ -40,12 +47,12 @@ The ports are listed below.
 | RFIN | RF in | 50 ohm | AC-coupled by C_IN (10 pF) |
 | RFOUT | RF out | 50 ohm | DC feed from the bench bias tee at the supply voltage |
 | VCC | supply | 2.375 to 2.625 V | Bias, NR, detector, mux, level shifters |
-| VDD | supply | 1.08 to 1.32 V | Level-shifter inputs |
+| VDD | supply | 1.08 to 1.32 V | Sequencer and level-shifter inputs |
 | GND | ground | 0 V | Common and substrate |
 | IREF | bias in | 100 uA | Sourced by the bench, 0.92 V on the pin at typical |
-| TEST | analog out | 0 to VCC | Open in mission mode |
-| TCK, TMODE, RST_N | digital in | VDD | Tester clock, test mode, reset (sequencer not built) |
-| NR_EN | digital in | VDD | NR enable |
+| TEST | analog out | 0 to VCC | Open in mission mode, for a tester of 1 Mohm and 50 pF |
+| TCK, TMODE, RST_N | digital in | VDD | Tester clock (2 MHz at most), test mode, asynchronous reset |
+| NR_EN | digital in | VDD | NR enable while TMODE is low |
 
 ## 3. Results
 
@@ -112,13 +119,87 @@ The drawn cells are shown below (`make layout-png`). The gain cell is
 ![gain cell](doc/img/gain_cell_layout.png)
 ![NR cell](doc/img/nr_cell_layout.png)
 
-## 4. Set-up and use
+## 4. Test mode
 
-The project needs ngspice 45 with the OSDI models of the kit, the IHP
-SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), Python 3.11 with the
-packages in `requirements.txt` (numpy, scipy, scikit-rf, matplotlib,
-pytest), a Python with the klayout module in `PYTHON_EXE` for the layout
-script, GNU make and patch, and the sign-off command `signoff`. `signoff`
+The test mux is stepped by tolnar_seq (`rtl/tolnar_seq.sv`), a step
+counter and a period counter in one TCK domain, placed and routed on
+sg13g2_stdcell by the kit's stock OpenROAD flow. With TMODE high, each
+step opens with one TCK period in which every select is off, then dwells
+for eight periods on its mux input, and the tester reads TEST at the end
+of the dwell. The discharge is asserted by the rising edge that opens a
+step and released by the falling edge half a period later, so TEST floats
+for half a period before the next select closes. A step takes 4.5 us at
+2 MHz and the whole sequence 36 us, after which it starts again. With
+TMODE or RST_N low, every select and the discharge are off at once and
+the counters are held at their start.
+
+The steps are listed below. Mux input 7 (ground) is never selected.
+
+| Step | nr_en | Mux input |
+|---|---|---|
+| 0 | 1 | DET, detector output |
+| 1 | 1 | DETREF, detector replica |
+| 2 | 1 | ISG, gain-cell bias current (8 kohm) |
+| 3 | 1 | ISN, NR bias current (10 kohm) |
+| 4 | 0 | ISN with NR disabled |
+| 5 | 1 | ISD, detector bias current |
+| 6 | 1 | VSUP, VCC divided by two |
+| 7 | 1 | VBB, through a copy of its follower |
+
+`benches/testmode.sp` runs one whole sequence on the IP at every corner,
+with TCK at 2 MHz through 1 kohm and the tester's 1 Mohm and 50 pF on
+TEST. A reading counts as an error when TEST at the end of the dwell is
+off the selected node, taken as the node was just before its select
+closed, by more than 1.5% plus 2 mV: the tester's own load across the
+9.1 kohm taps and a gate reads up to 1.1% low, and eight time constants
+leave 0.03%. VBB must also move less than 5 mV while TEST is loaded, two
+selects or a select and the discharge must never overlap, and ISN with NR
+disabled must read under a tenth of ISN enabled. The sequencer runs in
+d_cosim as Verilator's build of `rtl/tolnar_seq_cosim.sv`, whose one
+input and one output vector carry {nr_en_pin, tmode, rst_n, tck} and
+{nr_en, discharge, sel[7:0]}. Its outputs reach the level shifters
+through bridges with 0.3 ns edges. `doc/failures.rst` (note 17) gives
+why Verilator rather than Icarus, and why a sg13g2_mux2_1 hands NR_EN
+from the pin to the sequencer.
+
+Two command benches verify the logic. `sequencer`
+(`tests/rtl/run_sequencer.sh`) runs a self-checking Icarus testbench
+against a reference model of the step table through two whole
+sequences, with TMODE and RST_N dropped mid-sequence with TCK running
+and stopped, and an Icarus reset test over 108 combinations of unknown
+and known inputs. `flow` (`flow/run.sh`) runs the stock ORFS flow for
+ihp-sg13g2 with TCK at 500 ns and times the routed database at the slow
+and fast corners one at a time, with a 5% derate. The planted fault
+`tests/faults/seq_short_dwell.patch` shortens the dwell to seven periods.
+
+## 5. Model
+
+The Python model in `model/` rebuilds the amplifier from its blocks at
+each corner. Its command bench `model` simulates the whole IP's operating
+point, then the four gain cells as two-ports at their own levels, one NR
+cell with its feed and bias, and the two rsil terminations, all on the
+extracted core. It cascades both lines' T sections with scikit-rf, using
+the line values typed in `model/design.toml`, and compares the result
+with the sparam deck's S21 from 1 to 22 GHz. `make model` runs it at the
+four corners and writes `build/model/tolnar_C_model.s2p` beside the
+transistors' `build/model/tolnar_C.s2p`, and the picture below. The
+model's noise figure lies about 1.9 dB below the noise bench's, because
+it treats the NR cells and their feeds as noiseless. The planted fault
+`tests/faults/gain_cell_wrong_collector_node.patch` moves G4's collector
+to G1's line node, which the model, with its own line values, does not
+follow.
+
+![model against transistors](doc/img/model_s21.png)
+
+## 6. Set-up and use
+
+The project needs ngspice 45 with the OSDI models of the kit and its
+vlnggen script, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`),
+Icarus Verilog and Verilator, OpenROAD-flow-scripts in `FLOW_HOME` with
+OpenROAD and Yosys, Python 3.11 with the packages in `requirements.txt`
+(numpy, scipy, scikit-rf, matplotlib, pytest), a Python with the klayout
+module in `PYTHON_EXE` for the layout script, GNU make and patch, and the
+sign-off command `signoff`. `signoff`
 judges every row of the specification. Only a run that ends in
 SIGNOFF PASS is signed off. This release ends in SIGNOFF OPEN.
 
@@ -126,20 +207,23 @@ On a fresh machine two commands do all the set-up:
 
 | Command | Result |
 |---|---|
-| `make` | Draws the gain and NR cells into `build/gds/`, simulates the whole amplifier at typical on their extracted netlists and writes `build/tolnar_tt.s2p` |
+| `make` | Draws the gain and NR cells into `build/gds/`, builds the sequencer for d_cosim into `build/rtl/`, simulates the whole amplifier at typical on the extracted cells and writes `build/tolnar_tt.s2p` |
 | `make test` | Runs exactly what CI runs: the model and measurement tests, then `signoff run` on every configuration in `signoff/` |
 
 `signoff sim signoff/tolnar.toml NAME --corner tt [--at vdd=2.625]` runs one bench at typical by hand.
 `make layout-png` redraws the cells' pictures, `make crossings` reruns the
 crossing corners, and `make calibrate` remakes the detector calibration in
 `benches/detector_calibration.toml` (generated, committed).
-`python3 -m model.nr_bandwidth model/planned.toml` runs the line
-equations for the NR bandwidth gain. `.ci/run` installs what CI uses and
+`make model` runs the model at the four corners, and `make datasheet`
+redraws `doc/img/sparam.png`, `bandwidth.png` and `noise.png` and writes
+`doc/datasheet.rst` from the run folders that `make test` leaves in
+`build/signoff/`. `python3 -m model.nr_bandwidth model/planned.toml` runs
+the plan's line equations for the NR bandwidth gain. `.ci/run` installs what CI uses and
 calls `make test`. On 2026-12-22 `.ci/run` on a fresh clone with an empty
 HOME took 608 s of wall time on this machine's eight cores, of which
 the whole IP's sign-off run is nearly all.
 
-## 5. Files
+## 7. Files
 
 | Folder | Contents |
 |---|---|
@@ -148,7 +232,9 @@ the whole IP's sign-off run is nearly all.
 | `crossings/` | The crossing corners, run outside CI by `make crossings` into `doc/crossings.rst` |
 | `benches/` | ngspice decks named as the specification's benches, the fixture and the detector calibration |
 | `measure/` | Measurements that the benches' post steps run |
-| `model/` | Line equations and the NR bandwidth run |
+| `rtl/` | The test-mode sequencer and its wrapper for d_cosim |
+| `flow/` | The ORFS configuration, constraints and the script of the `flow` bench |
+| `model/` | The Python model and its bench, and the plan's line equations |
 | `signoff/` | The locked limits, the configurations (whole IP, gain cell, NR cell) and the pending list |
-| `tests/` | Tests of the model and the measurements, their cases, and planted faults |
-| `doc/` | Design review, design failures, the crossings' record and the layout pictures |
+| `tests/` | Tests of the model, the measurements and the datasheet, the sequencer's Icarus benches (`tests/rtl/`), their cases, and planted faults |
+| `doc/` | The datasheet and its generator (`doc/datasheet/`), design review, design failures, the crossings' record and the pictures |
