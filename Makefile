@@ -74,7 +74,7 @@ RUNS ?= $(BUILD)/signoff
 datasheet:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
 	$(PYTHON) -m doc.datasheet.plots --run $(RUNS)/tolnar --detector $(BUILD)/detector_transfer
-	$(PYTHON) -m doc.datasheet.generate --runs $(RUNS)
+	$(PYTHON) -m doc.datasheet.generate --runs $(RUNS) --detector $(BUILD)/detector_transfer
 
 # ------------------------------------------------------------------
 # Layout

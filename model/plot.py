@@ -2,6 +2,7 @@
 # plot.py  model against transistors at the corners
 # ------------------------------------------------------------------
 import argparse
+import datetime
 import io
 import shutil
 import sys
@@ -33,7 +34,7 @@ def collect(runs, corner):
     return pair
 
 
-def draw(networks, target):
+def draw(networks, target, made):
     figure = Figure(figsize=(10, 4.0), dpi=80)
     axes = figure.subplots(1, 3)
     panels = [("S21", 1, 0), ("S11", 0, 0), ("S22", 1, 1)]
@@ -56,7 +57,7 @@ def draw(networks, target):
     handles, labels = axes[0].get_legend_handles_labels()
     figure.legend(handles, labels, fontsize=7, loc="lower center", ncol=4, frameon=False)
     figure.suptitle("TOLNAR model (dashed) against the extracted core (solid), "
-                    "from make model: signoff sim model at each corner", fontsize=9)
+                    f"from make model: signoff sim model at each corner, {made}", fontsize=9)
     figure.tight_layout(rect=(0, 0.12, 1, 1))
 
     # An adaptive palette keeps the picture small enough for the repository.
@@ -87,7 +88,10 @@ def main(argv=None):
             print(f"error: {corner}: the S21 difference is not finite", file=sys.stderr)
             return 1
         print(f"{corner:10} {error:12.3f} {worst / GHZ:7.1f}")
-    draw(networks, args.png)
+    stamp = max((args.runs / corner / "spec" / "model" / corner / f"tolnar_{corner}.s2p").stat().st_mtime
+                for corner in CORNERS)
+    made = datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    draw(networks, args.png, made)
     print(f"{args.png}: {args.png.stat().st_size / 1024:.0f} kB")
     return 0
 

@@ -44,9 +44,10 @@ PLOTS = [
     ("sparam.png", "S21, S11 and S22 of the whole IP at each corner, with the specification's limits over their bands"),
     ("bandwidth.png", "S21 of the whole IP to 120 GHz with NR enabled and disabled, at tt"),
     ("noise.png", "Noise figure of the whole IP from 1 to 22 GHz at tt, estimated from .noise"),
-    ("detector.png", "DET shift against the power incident at RFIN at 10 GHz and tt (``make detector-transfer``)"),
 ]
 MODEL_PLOT = "model_s21.png"
+DETECTOR_PLOT = "detector.png"
+DETECTOR_RUNS = Path("build/detector_transfer")
 
 
 class DatasheetError(Exception):
@@ -652,7 +653,7 @@ def figure(path, caption, alt):
     return [f".. figure:: {path}", f"   :alt: {alt}", ""] + ["   " + line for line in paragraph(caption)[:-1]] + [""]
 
 
-def plot_blocks(run, images):
+def plot_blocks(run, images, detector_runs):
     """Figures of the plots, each checked to be newer than the run that it shows."""
     core = "extracted core" if run.extracted else "schematic"
     lines = paragraph(f"The plots below are drawn from the run folders of {run.label}, on the {core}.")
@@ -664,6 +665,17 @@ def plot_blocks(run, images):
         if path.stat().st_mtime < made:
             raise at(path, 0, f"older than the run in {run.folder}; run `python3 -m doc.datasheet.plots` again")
         lines += figure(f"img/{name}", f"{plain(caption)} ({core}, {run.label}).", plain(caption))
+
+    # the detector's levels come from a run of their own
+    levels = sorted(Path(detector_runs).glob("spec/detector/*/run.sp"))
+    path = Path(images) / DETECTOR_PLOT
+    if not levels:
+        raise at(Path(detector_runs), 0, "no detector runs; run `make detector-transfer` first")
+    if not path.is_file() or path.stat().st_mtime < levels[-1].stat().st_mtime:
+        raise at(path, 0, "missing or older than the detector runs; run `python3 -m doc.datasheet.plots` again")
+    caption = "DET shift against the power incident at RFIN at 10 GHz and tt"
+    lines += figure(f"img/{DETECTOR_PLOT}", f"{caption} (extracted core, ``make detector-transfer`` of "
+                    f"{run_date(levels[0])}, {len(levels)} levels).", caption)
     return lines
 
 
@@ -689,7 +701,7 @@ def block(lines):
     return "\n".join(lines)
 
 
-def render(runs, pending, known, sizes, images=IMAGES, template=TEMPLATE):
+def render(runs, pending, known, sizes, images=IMAGES, template=TEMPLATE, detector_runs=DETECTOR_RUNS):
     main = runs[0]
     lines = [summarise(row, run, pending) for run in runs for row in run.config.rows]
     sections = {}
@@ -715,7 +727,7 @@ def render(runs, pending, known, sizes, images=IMAGES, template=TEMPLATE):
         "unmet": block(paragraph("The missed rows are listed below, each with its worst figure and the record "
                                  "of the attempts on it.") + unmet_table(unmet, known)
                        if unmet else paragraph("Every measured row is met.")),
-        "plots": block(plot_blocks(main, images)),
+        "plots": block(plot_blocks(main, images, detector_runs)),
         "test": block(paragraph(f"The test-mode and sequencer rows from {main.label} are given below."
                                 + not_run_text(sections.get("test", [])))
                       + row_table("Test-mode rows", sections.get("test", []))),
@@ -751,13 +763,14 @@ def main(arguments=None):
     parser.add_argument("--pending", default=str(PENDING), help="pending list")
     parser.add_argument("--images", default=str(IMAGES), help="folder of the plots")
     parser.add_argument("--out", default=str(OUTPUT), help="datasheet to write")
+    parser.add_argument("--detector", default=str(DETECTOR_RUNS), help="signoff sim folder of make detector-transfer")
     options = parser.parse_args(arguments)
     try:
         configs = [read_config(path) for path in options.config or CONFIGS]
         runs = [read_run(config, Path(options.runs) / config.name) for config in configs]
         pending = read_pending(options.pending)
         sizes = cell_sizes([run for run in runs if run.config.kind == "analog"])
-        text = render(runs, pending, records(), sizes, options.images)
+        text = render(runs, pending, records(), sizes, options.images, detector_runs=options.detector)
     except DatasheetError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -56,47 +56,58 @@ The ports are listed below.
 
 ## 3. Results
 
-Every figure below was made by `signoff run signoff/tolnar.toml`,
-`signoff/gain_cell.toml` and `signoff/nr_cell.toml` on 2026-12-22. The
-gain and NR cells are the extracted netlists of their drawn layouts
-(capacitance only); the bias, detector, test mux, level shifters and the
-line inductors are simulated from their schematics and models. The
-corners are tt (2.5 V, 27 C), slow_hot (ss, 2.375 V, 85 C), slow_cold
-(ss, 2.375 V, -20 C) and fast_cold (ff, 2.625 V, -20 C). The dc rows run
-at 2.625 V at every corner. Mismatch rows use fixed seeds at typical.
+Every figure below was made by `.ci/run` (`make test`: `signoff run` on
+`signoff/tolnar.toml`, `signoff/gain_cell.toml` and
+`signoff/nr_cell.toml`) on a fresh clone on 2026-12-22. The gain and NR
+cells are the extracted netlists of their drawn layouts (capacitance
+only); the bias, detector, test mux, level shifters and the line
+inductors are simulated from their schematics and models, and the
+sequencer from its RTL. The corners are tt (2.5 V, 27 C), slow_hot (ss,
+2.375 V, 85 C), slow_cold (ss, 2.375 V, -20 C) and fast_cold (ff,
+2.625 V, -20 C). The dc rows run at 2.625 V at every corner. Mismatch rows
+use fixed seeds at typical. `doc/datasheet.rst` gives every row with its
+minimum, typical and maximum.
 
 The table gives the whole IP's rows.
 
 | Row | Limit | Typical | Worst | Worst at |
 |---|---|---|---|---|
-| S21, 1 to 22 GHz | at least 8 dB | 14.17 dB | 10.76 dB | slow_hot |
+| S21, 1 to 22 GHz | at least 8 dB | 14.16 dB | 10.73 dB | slow_hot |
 | S11, 1 to 15 GHz | at most -7 dB | -13.16 dB | -11.61 dB | fast_cold |
 | S22, 1 to 15 GHz | at most -7 dB | -23.66 dB | -14.87 dB | slow_hot |
-| Rollett k, 0.1 to 60 GHz | above 1 | 4.61 | 3.07 | fast_cold |
+| Rollett k, 0.1 to 60 GHz | above 1 | 4.63 | 3.08 | fast_cold |
 | \|Delta\|, 0.1 to 60 GHz | below 1 | 0.26 | 0.34 | fast_cold |
-| VCC ripple at RFOUT, 1 MHz to 1 GHz | at most -20 dB | -42.3 dB | -37.2 dB | fast_cold |
+| VCC ripple at RFOUT, 1 MHz to 1 GHz | at most -20 dB | -40.7 dB | -35.6 dB | fast_cold |
 | Largest HBT Vce, 2.625 V | at most 1.5 V | 1.362 V | 1.411 V | slow_cold |
-| Largest HBT Vce, 20 mismatch samples | at most 1.5 V | | 1.408 V | tt |
+| Largest HBT Vce, 20 mismatch samples | at most 1.5 V | | 1.407 V | tt |
 | NR bandwidth gain (typical only) | at least 6% | 3.3% (missed) | | |
-| Detector prediction of S21 at 10 GHz | within 1.5 dB | 0.00 dB (calibrated here) | 0.79 dB | slow_hot |
-| Detector prediction, 8 mismatch samples | within 1.5 dB | | 0.08 dB | tt |
+| Detector prediction of S21 at 10 GHz | within 1.5 dB | 0.00 dB (calibrated here) | 0.78 dB | slow_hot |
+| Detector prediction, 8 mismatch samples | within 1.5 dB | | 0.16 dB | tt |
 | Detector time constant | under 20 ns | 4.21 ns | 5.93 ns | slow_hot |
-| Power at 2.5 V (typical only) | at most 70 mW | 46.9 mW | | |
-| Tone gain, 2, 10 and 20 GHz, whole IP | at least 8 dB | 14.14 dB | 10.71 dB | slow_hot |
-| Kick residue 3 to 4 ns after 20 ps | at most -30 dB | -55.2 dB | -53.2 dB | slow_cold |
+| Power at 2.5 V (typical only) | at most 70 mW | 47.5 mW | | |
+| Model against the extracted S21, 1 to 22 GHz | within 1 dB | 0.07 dB | 0.08 dB | slow_hot |
+| Tone gain, 2, 10 and 20 GHz, whole IP | at least 8 dB | 14.13 dB | 10.69 dB | slow_hot |
+| Kick residue 3 to 4 ns after 20 ps | at most -30 dB | -55.1 dB | -53.1 dB | slow_cold |
 | S21 with 20 mismatch samples | at least 8 dB | | 13.03 dB | tt |
 | VBB loop decay after a 10 uA step | at most 0.1 | 2e-8 | 6e-6 | slow_cold |
+| Test-mode steps read outside their window | 0 | 0 | 0 | every corner |
+| Test-mode steps checked, NR both ways | at least 6 | 8 | 8 | every corner |
+| Sequencer testbench failures, unknowns after reset | 0 | 0, 0 | | |
+| Sequencer setup and hold slack, slow and fast | at least 0 ns | | 148.69 ns, 0.17 ns | |
+| Sequencer violations after routing | 0 | 0 | | |
 | VBB overshoot after the step (own row) | at most 0.2 | 0.53 (missed) | 0.95 | slow_hot |
-| NR start-up from a 1 us supply ramp (own row) | at most 3 us | 1.31 us | 1.55 us | slow_hot |
+| NR start-up from a 1 us supply ramp (own row) | at most 3 us | 1.32 us | 1.55 us | slow_hot |
 | NR feed thin-oxide voltage, 2.625 V (own row) | at most 1.32 V | 0.92 V | 0.99 V | slow_hot |
 | Noise figure at 10 GHz (stretch) | at most 6 dB | 6.56 dB | 6.84 dB | slow_cold |
 | Gain ripple, 1 to 22 GHz (stretch) | at most 1 dB | 0.15 dB | 1.78 dB | slow_hot |
 
 The stretch rows are missed and gate nothing. The noise figure is an
-estimate from .noise. The test-mode, model and logic rows are not
-measured yet, and they and the missed rows stand in `signoff/pending`
-with their reasons. `doc/failures.rst` records the attempts on the missed
-rows.
+estimate from .noise. The missed rows stand in `signoff/pending` with
+their reasons, and `doc/failures.rst` records the attempts on them. The
+three planted faults of `signoff/tolnar.toml` (a base termination to
+ground, caught by s21; G4's collector on G1's node, caught by model_s21;
+a dwell one period short, caught by logic_bench) are caught, and the
+layout fault of `signoff/gain_cell.toml` is caught by LVS.
 
 The drawn cells' own rows are given next. The gain cell signs off. The NR
 cell's tap misses at the slow corners, where the HBT's NR falls and the
@@ -107,9 +118,9 @@ feed's cascode nears triode.
 | Gain cell \|y21\| at 22 GHz | at least 32.4 mS | 59.6 mS | 49.3 mS | slow_hot |
 | NR tap Re(Y), 1 to 22 GHz, NR on | at most 0.1 mS | 0.099 mS | 0.29 mS | slow_hot |
 | NR tap Re(Y), 1 to 22 GHz, NR off | at most 0.1 mS | 0.098 mS | 0.124 mS | slow_hot |
-| NR tap -Re(Y) at 80 GHz | at least 1.3 mS | 1.88 mS | 0.68 mS | slow_hot |
-| NR tap -Re(Y) at 100 GHz | at least 2.0 mS | 2.86 mS | 0.25 mS | slow_hot |
-| NR tap C, 1 to 60 GHz, NR on | 25.2 to 46.8 fF | 34.3 to 42.0 fF | 57.6 fF | slow_hot |
+| NR tap -Re(Y) at 80 GHz | at least 1.3 mS | 1.88 mS | 0.66 mS | slow_hot |
+| NR tap -Re(Y) at 100 GHz | at least 2.0 mS | 2.86 mS | 0.23 mS | slow_hot |
+| NR tap C, 1 to 60 GHz, NR on | 25.2 to 46.8 fF | 34.4 to 42.0 fF | 58.1 fF | slow_hot |
 | NR tap C, 1 to 60 GHz, NR off | 25.2 to 46.8 fF | 38.5 to 39.1 fF | 42.6 fF | slow_hot |
 
 The drawn cells are shown below (`make layout-png`). The gain cell is
@@ -220,7 +231,7 @@ redraws `doc/img/sparam.png`, `bandwidth.png` and `noise.png` and writes
 `build/signoff/`. `python3 -m model.nr_bandwidth model/planned.toml` runs
 the plan's line equations for the NR bandwidth gain. `.ci/run` installs what CI uses and
 calls `make test`. On 2026-12-22 `.ci/run` on a fresh clone with an empty
-HOME took 608 s of wall time on this machine's eight cores, of which
+HOME took 1201 s of wall time on this machine's eight cores, of which
 the whole IP's sign-off run is nearly all.
 
 ## 7. Files
