@@ -5,13 +5,12 @@
 + s4 s4b s5 s5b s6 s6b s7 s7b dis vcc gnd
 
 * tap resistors
-* The discharged tester load draws up to 0.1 mA through each of these,
-* and VBB dips by that current times the bias output resistance (about
-* 28 mV for 300 ohm). They cannot grow, because 4 us must still cover
+* The discharged tester load draws up to 0.1 mA through each of these
+* from a follower. They cannot grow, because 4 us must still cover
 * seven time constants of 50 pF for a 2 mV reading.
 xr0 in0 tap0 gnd rppd w=1u l=34.9u b=0 m=1      ; 9.1 kohm, DET
 xr1 in1 tap1 gnd rppd w=1u l=34.9u b=0 m=1      ; 9.1 kohm, DETREF matches DET
-xr6 in6 tap6 gnd rppd w=1u l=34.9u b=0 m=1      ; 9.1 kohm, VBB
+xr6 in6 tap6 gnd rppd w=1u l=34.9u b=0 m=1      ; 9.1 kohm, VBB's sense copy
 
 * transmission gates
 xn0 tap0 s0 test gnd sg13_hv_nmos w=20u l=0.45u ng=2   ; with the PMOS, under 0.8 kohm from 0 to 2.2 V
