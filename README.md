@@ -193,9 +193,11 @@ extracted core. It cascades both lines' T sections with scikit-rf, using
 the line values typed in `model/design.toml`, and compares the result
 with the sparam deck's S21 from 1 to 22 GHz. `make model` runs it at the
 four corners and writes `build/model/tolnar_C_model.s2p` beside the
-transistors' `build/model/tolnar_C.s2p`, and the picture below. The
-model's noise figure lies about 1.9 dB below the noise bench's, because
-it treats the NR cells and their feeds as noiseless. The planted fault
+transistors' `build/model/tolnar_C.s2p`, and the picture below. In the
+closing CI run the model's noise figure at 10 GHz (4.59 to 4.99 dB over
+the corners, model) lies 1.83 to 1.97 dB below the noise bench's (.noise
+on the extracted core), because the model treats the NR cells and their
+feeds as noiseless. The planted fault
 `tests/faults/gain_cell_wrong_collector_node.patch` moves G4's collector
 to G1's line node, which the model, with its own line values, does not
 follow.
