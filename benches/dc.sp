@@ -13,14 +13,60 @@ rload load 0 50
 + v(xdut.xamp.c5) v(xdut.xamp.c6) v(xdut.xamp.xnr1.col) v(xdut.xamp.xnr2.col) v(xdut.xamp.xg1.mid) v(xdut.xamp.xg2.mid)
 + v(xdut.xamp.xg3.mid) v(xdut.xamp.xg4.mid) v(xdut.xamp.xnr1.e) v(xdut.xamp.xnr2.e) v(xdut.xbias.rc) v(xdut.xbias.rep)
 + v(xdut.xbias.vbbi) v(xdut.xamp.xnr1.x) v(xdut.xamp.xnr2.x) v(xdut.pcas) v(xdut.xbias.vcd) v(xdut.xbias.vcf) v(xdut.xbias.vcfs) v(xdut.vbbs) v(xdut.xdet.bias) v(xdut.xdet.col)
-+ v(xdut.xdet.colref) v(xdut.xdet.mid)
++ v(xdut.xdet.colref) v(xdut.xdet.mid) v(xdut.vcol) v(xdut.xbias.ssg) i(v.xdut.xbias.vloop)
++ i(l.xdut.xamp.xlc0.l1) i(l.xdut.xamp.xlc1.l1) i(l.xdut.xamp.xlc2.l1) i(l.xdut.xamp.xlc4.l1)
++ i(l.xdut.xamp.xlc5.l1) i(l.xdut.xamp.xlc6.l1)
 
 .control
 let vce_max_v = 0
 let feed_lv_max_v = 0
+let replica_error_pct = 0
+let on = vector(4)
+let off = vector(4)
+let pass = 0
 foreach state on off
   tran 2n 2u
   let last = length(time) - 1
+
+  * replica and its source, 875 uA by design
+  let irep = -i(v.xdut.xbias.vloop)
+  let final = 1e6 * irep[last]
+  echo replica_ua_$state = $&final
+  let error = abs(final / 875 - 1) * 100
+  if error > replica_error_pct
+    let replica_error_pct = error
+  end
+  let vsd = v(xdut.vcol) - v(xdut.xbias.rep)
+  let final = vsd[last]
+  echo replica_source_vsd_$state = $&final
+  let vsd = v(xdut.vcol) - v(xdut.xbias.ssg)
+  let final = vsd[last]
+  echo isg_copy_vsd_$state = $&final
+
+  * gain cells' collector currents from the line's branch currents
+  let cells = vector(4)
+  let ic = i(l.xdut.xamp.xlc0.l1) - i(l.xdut.xamp.xlc1.l1)
+  let final = 1e3 * ic[last]
+  echo ic_g1_ma_$state = $&final
+  let cells[0] = final
+  let ic = i(l.xdut.xamp.xlc1.l1) - i(l.xdut.xamp.xlc2.l1)
+  let final = 1e3 * ic[last]
+  echo ic_g2_ma_$state = $&final
+  let cells[1] = final
+  let ic = i(l.xdut.xamp.xlc4.l1) - i(l.xdut.xamp.xlc5.l1)
+  let final = 1e3 * ic[last]
+  echo ic_g3_ma_$state = $&final
+  let cells[2] = final
+  let ic = i(l.xdut.xamp.xlc5.l1) - i(l.xdut.xamp.xlc6.l1)
+  let final = 1e3 * ic[last]
+  echo ic_g4_ma_$state = $&final
+  let cells[3] = final
+  if pass = 0
+    let on = cells
+  else
+    let off = cells
+  end
+  let pass = pass + 1
 
   * gain cells
   let vce = v(xdut.xamp.xg1.mid)
@@ -218,6 +264,9 @@ foreach state on off
 
   alter vnren dc = 0
 end
-print vce_max_v feed_lv_max_v
+
+* cells' current between NR states
+let cell_shift_pct = vecmax(abs(on / off - 1)) * 100
+print vce_max_v feed_lv_max_v replica_error_pct cell_shift_pct
 .endc
 .end

@@ -22,10 +22,5 @@ meas tran late_pp pp v(xdut.vbb) from=2.5u to=3u
 let step_mv = 1000 * whole_pp
 let decay_ratio = late_pp / whole_pp
 print step_mv decay_ratio
-
-* waveform for the overshoot in measure/vbb_step.py
-set wr_singlescale
-set wr_vecnames
-wrdata vbb_step.dat v(xdut.vbb)
 .endc
 .end

@@ -14,31 +14,31 @@ from model.lines import read_checked
 DESIGN = Path(__file__).with_name("design.toml")
 GHZ = 1e9
 
-# Each key: allowed range in the file's own unit, and whether it is a list
+# Each key: allowed range in the file's own unit
 SCHEMA = {
     "line": {
-        "l_line_ph":  (10.0,  2000.0, False),
-        "l_nr_ph":    (1.0,   2000.0, False),
-        "l_mid_ph":   (1.0,   2000.0, False),
-        "l_g_ph":     (1.0,   2000.0, False),
-        "q":          (1.0,   1e12,   False),
-        "q_freq_ghz": (0.1,   200.0,  False),
-        "c_e_ff":     (0.0,   500.0,  False),
+        "l_line_ph":  (10.0,  2000.0),
+        "l_nr_ph":    (1.0,   2000.0),
+        "l_mid_ph":   (1.0,   2000.0),
+        "l_g_ph":     (1.0,   2000.0),
+        "q":          (1.0,   1e12),
+        "q_freq_ghz": (0.1,   200.0),
+        "c_e_ff":     (0.0,   500.0),
     },
     "input": {
-        "c_in_pf":    (0.1,   1e6,    False),
-        "c_wire_ff":  (0.0,   100.0,  False),
+        "c_in_pf":    (0.1,   1e6),
+        "c_wire_ff":  (0.0,   100.0),
     },
     "terminations": {
-        "c_vbb_pf":   (0.1,   1e6,    False),
-        "c_td_pf":    (0.1,   1e6,    False),
-        "c_wire_ff":  (0.0,   100.0,  False),
+        "c_vbb_pf":   (0.1,   1e6),
+        "c_td_pf":    (0.1,   1e6),
+        "c_wire_ff":  (0.0,   100.0),
     },
     "output": {
-        "c_rfout_ff": (0.0,   500.0,  False),
-        "l_tee_uh":   (0.01,  1e6,    False),
-        "r_tee_ohm":  (0.0,   100.0,  False),
-        "c_block_uf": (1e-3,  1e6,    False),
+        "c_rfout_ff": (0.0,   500.0),
+        "l_tee_uh":   (0.01,  1e6),
+        "r_tee_ohm":  (0.0,   100.0),
+        "c_block_uf": (1e-3,  1e6),
     },
 }
 

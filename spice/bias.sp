@@ -18,15 +18,17 @@ xciref iref gnd cap_cmim w=25.8u l=25.8u                  ; 1 pF against the ben
 xmnp pg iref gnd gnd sg13_hv_nmos w=40u l=2u ng=4         ; 100 uA into the VCCF PMOS reference
 xmnc pcr iref gnd gnd sg13_hv_nmos w=40u l=2u ng=4        ; 100 uA into the NR feed replica
 xmnf vbbi iref gnd gnd sg13_hv_nmos w=60u l=2u ng=6       ; 150 uA, follower bias
-xmnr pr iref gnd gnd sg13_hv_nmos w=40u l=2u ng=4         ; 100 uA into the collector-line PMOS reference
+xmnr snr iref gnd gnd sg13_hv_nmos w=40u l=2u ng=4        ; 100 uA into the replica source's reference
+
+* The cascode holds xmnr's drain near the IREF diode's level, one Vgs
+* under the replica's collector. With pr on its drain it ran 2 to 3%
+* over the diode. Its gate on VCAS stalled the operating point at
+* slow_cold with NR off.
+xmnrc pr rep snr gnd sg13_hv_nmos w=20u l=0.5u ng=2
+xmnpc pc iref gnd gnd sg13_hv_nmos w=20u l=2u ng=2        ; 50 uA into the cascode gate
 
 * PMOS references
 xmpg pg pg vccf vccf sg13_hv_pmos w=10u l=1u ng=2         ; unit, 10 uA per um
-
-* The replica's current source is fed from the collector line's DC,
-* like VCAS. From VCCF its output resistance let 0.24 mA/V of VCC
-* ripple into the replica, which reached RFOUT at -16 dB.
-xmpr pr pr vcol vcol sg13_hv_pmos w=10u l=1u ng=2
 
 * ============================================================
 * VBB from a replica gain cell
@@ -34,22 +36,32 @@ xmpr pr pr vcol vcol sg13_hv_pmos w=10u l=1u ng=2
 * The replica is one emitter of the cell's cascode at the cells'
 * 0.875 mA per emitter, with its lower device held at the cells'
 * Vce by VCAS, so that it self-heats as they do.
-xmprep rep pr vcol vcol sg13_hv_pmos w=87.5u l=1u ng=16   ; 875 uA
-xqrc rep vcas rc gnd npn13G2 Nx=1                          ; cascode at VCAS, as in the cell
+* Its source hangs from the collector line's DC (vcol), which carries
+* no VCC ripple, and is wide enough to stay saturated with 0.29 V
+* across it when the NR feeds pull vcol down at slow_cold. The
+* reference side holds xmpr at about 0.3 V of Vsd, near the low end of the
+* replica side's range, so the 8.75 ratio holds in both NR states.
+xmpr spr pr vcol vcol sg13_hv_pmos w=120u l=1u ng=12       ; unit, 100 uA, 0.83 uA per um
+xmprc pr pc spr spr sg13_hv_pmos w=120u l=0.5u ng=12       ; sets xmpr's Vsd, own well
+xmpc pc pc vcol vcol sg13_hv_pmos w=20u l=1u ng=2          ; 50 uA, about 0.3 V more Vsg than xmprc
+xmprep rep pr vcol vcol sg13_hv_pmos w=1050u l=1u ng=105   ; 875 uA, within 1.3% from 0.29 to 0.85 V of Vsd
+xqrc repc vcas rc gnd npn13G2 Nx=1                         ; cascode at VCAS, as in the cell
+vloop repc rep dc 0                                        ; loop-gain probe, a wire on silicon
 xqr rc rb gnd gnd npn13G2 Nx=1                             ; replica of one CE emitter
-xrrb vbbi rb gnd rppd w=1u l=4.5u b=0 m=1                ; 1.2 kohm, 16 x (R_TG + R_iso), cancels the cells' base-current drop
+xrrb vbbi rb gnd rppd w=1u l=15.25u b=0 m=1                ; 4.0 kohm, 16 x (R_TG + R_iso), cancels the cells' base-current drop
 
-* The replica's collector is the loop's dominant pole. The follower
-* output is kept off the 20 pF on VBB by R_iso, so that the second
-* pole stays above the loop's crossover.
+* The replica's collector is the loop's dominant pole. R_iso keeps
+* the 20 pF on VBB out of the loop above 40 MHz, where the follower's
+* 1/gm on that capacitance would otherwise set a pole under the
+* crossover.
 xccomp rep gnd cap_cmim w=57.7u l=57.7u                    ; 4 x 5 pF compensation
 xccomp2 rep gnd cap_cmim w=57.7u l=57.7u
 xccomp3 rep gnd cap_cmim w=57.7u l=57.7u
 xccomp4 rep gnd cap_cmim w=57.7u l=57.7u
 
-xqf vcf rep vbbi gnd npn13G2 Nx=1                          ; follower, sources the tester's charge
+xqf vcf rep vbbi gnd npn13G2 Nx=1                          ; follower
 xrcf vccf vcf gnd rppd w=1u l=10.2u b=0 m=1                   ; 2.7 kohm, keeps the follower's Vce under 1.4 V
-xriso vbbi vbb gnd rsil w=8u l=26u b=0 m=1                 ; 25 ohm R_iso, 2.5 mV for 100 uA out of VBB
+xriso vbbi vbb gnd rsil w=1u l=26u b=0 m=1                 ; 200 ohm R_iso, 6 mV of the cells' base current
 
 * VBB sense copy
 * The tester reads VBB through a second follower on the same base, so
@@ -98,8 +110,12 @@ xrpen nrb pen gnd rppd w=0.5u l=10u b=0 m=1                 ; about 5 kohm, slow
 * ============================================================
 xmpbd ibd pg vccf vccf sg13_hv_pmos w=1u l=1u ng=1         ; 10 uA into the detector mirror
 
-xmpsg isg pr vcol vcol sg13_hv_pmos w=4.375u l=1u ng=1     ; replica current / 20
-xrsg isg gnd gnd rppd w=1u l=30.6u b=0 m=1                 ; 8 kohm, 0.35 V at 43.75 uA
+* ISG copies the replica's source. Its cascode's gate sits on the VBB
+* copy, one Vbe under the replica's collector, so the copy's drain
+* follows the replica's and the copy loses headroom with it.
+xmsg ssg pr vcol vcol sg13_hv_pmos w=60u l=1u ng=6         ; replica current / 17.5
+xmsgc isg vbbs ssg ssg sg13_hv_pmos w=100u l=1u ng=10      ; Vsg near the copy follower's Vbe
+xrsg isg gnd gnd rppd w=1u l=26.7u b=0 m=1                 ; 7 kohm, 0.35 V at 50 uA
 
 * ISN is a 1:16 copy of one cell's feed, gated with the cells.
 xmsws tops pen vnf vnf sg13_hv_pmos w=8u l=0.45u ng=2       ; switch copy
@@ -117,6 +133,9 @@ xwrb rb gnd cparasitic c=2f
 xwrc rc gnd cparasitic c=2f
 xwpg pg gnd cparasitic c=10f
 xwpr pr gnd cparasitic c=10f
+xwpc2 pc gnd cparasitic c=10f
+xwsg ssg gnd cparasitic c=5f
+xwsn snr gnd cparasitic c=5f
 xwvc vcas gnd cparasitic c=5f
 xwpc pcas gnd cparasitic c=10f
 xwvs vbbs gnd cparasitic c=5f

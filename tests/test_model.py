@@ -80,6 +80,17 @@ def test_t_section_625ph_025pf_cutoff_and_impedance():
     assert lines.cutoff_frequency(l, c) == pytest.approx(25.46e9, rel=1e-3)
 
 
+def test_t_section_image_impedance_falls_toward_cutoff():
+    l, c = 625e-12, 0.25e-12
+    f_c = lines.cutoff_frequency(l, c)
+    frequency = np.array([f_c / 2, 2 * f_c])
+    arm = sections.inductor(frequency, l / 2, q=1e15)
+    chain = sections.t_section(arm, sections.capacitor(frequency, c), arm)
+    image = np.sqrt(chain[:, 0, 1] / chain[:, 1, 0])
+    assert image[0].real == pytest.approx(50 * math.sqrt(0.75), rel=1e-6)
+    assert image[1].real == pytest.approx(0.0, abs=1e-9)
+
+
 def test_cell_loss_conductance_value_sign_and_factor():
     # Cbe of 0.1 pF behind rb of 10 ohm, as a shunt on the base line
     def conductance(f):
@@ -110,6 +121,14 @@ def test_design_file_in_si():
     assert design["output"]["c_block"] == pytest.approx(1e-6)
 
 
+def test_design_nr_inductors_follow_their_sizing():
+    # L' = (L + Z0^2 C_ek) / 2 and Lm = Z0^2 C_ek, with c_e as C_ek
+    line = tolnar.read_design()["line"]
+    z0_squared_c_ek = 50.0**2 * line["c_e"]
+    assert line["l_mid"] == pytest.approx(z0_squared_c_ek)
+    assert line["l_nr"] == pytest.approx((line["l_line"] + z0_squared_c_ek) / 2)
+
+
 @pytest.mark.parametrize("name, message", [
     ("model_unknown_key_design.toml",  r"model_unknown_key_design.toml: terminations.r_tg_ohm: unknown key"),
     ("model_wrong_unit_design.toml",   r"unit 'nh' is not accepted, give it as line.l_g_ph"),
@@ -125,6 +144,17 @@ def test_missing_design_key_fails(tmp_path):
     text = tolnar.DESIGN.read_text().replace("c_td_pf    = 20.0\n", "")
     (tmp_path / "design.toml").write_text(text)
     with pytest.raises(lines.ParameterError, match=r"design.toml: terminations.c_td_pf is missing"):
+        tolnar.read_design(tmp_path / "design.toml")
+
+
+@pytest.mark.parametrize("value, message", [
+    ('"36 fF"', r"line.c_e_ff: '36 fF' is not a number"),
+    ("nan",     r"line.c_e_ff: nan is not finite"),
+])
+def test_non_numeric_design_value_fails(tmp_path, value, message):
+    text = tolnar.DESIGN.read_text().replace("c_e_ff     = 36.0", f"c_e_ff     = {value}")
+    (tmp_path / "design.toml").write_text(text)
+    with pytest.raises(lines.ParameterError, match=message):
         tolnar.read_design(tmp_path / "design.toml")
 
 
@@ -163,6 +193,7 @@ def test_distributed_gain_of_ideal_cells():
     assert s[0, 1, 0].real < 0
     assert np.all(np.abs(s[frequency <= 22 * GHZ, 0, 0]) < 0.05)
     assert np.all(np.abs(s[frequency <= 22 * GHZ, 1, 1]) < 0.05)
+    assert np.all(np.abs(s[:, 0, 1]) < 1e-9)
 
 
 def test_gain_scales_with_gm():
@@ -442,3 +473,19 @@ def test_bench_figures():
     assert result["model_nf_db"] == pytest.approx(10 * math.log10(2.0))
     assert result["s11_error"] == 0
     assert np.isfinite(result["model_k_min"])
+
+
+@pytest.mark.parametrize("first, second, expected_k", [
+    (40.0,  40.0,  4.28125),
+    (40.0,  -40.0, -0.71875),
+    (-40.0, 40.0,  -0.71875),
+])
+def test_bench_k_of_resistive_tees(first, second, expected_k):
+    # 25 ohm arms around a shunt resistor, k = (2 R11 R22 - R12 R21) / |Z12 Z21|,
+    # with the first shunt below 30 GHz and the second above
+    frequency = grid()
+    ones = np.ones(len(frequency))
+    shunt = np.where(frequency < 30 * GHZ, first, second)
+    model = sections.network(frequency, sections.t_section(25 * ones, 1 / shunt, 25 * ones))
+    result = bench.figures(model, model.s.copy(), np.full(600, 2.0))
+    assert result["model_k_min"] == pytest.approx(expected_k)
