@@ -9,14 +9,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test pytest signoff calibrate crossings clean gds layout-png rtl datasheet model detector-transfer
 
+GDS    := $(BUILD)/gds/gain_cell.gds $(BUILD)/gds/nr_cell.gds
+COSIM  := $(BUILD)/rtl/tolnar_seq_cosim.so
+BUILT  := $(GDS) $(COSIM)
+
 # ------------------------------------------------------------------
 # Whole amplifier at typical
 # ------------------------------------------------------------------
-all: gds rtl $(BUILD)/tolnar_tt.s2p
+all: $(BUILT) $(BUILD)/tolnar_tt.s2p
 
 # signoff sim exits 1 on a missed row as well as on a failed run, so these
 # recipes read its log and stop only when the bench printed no figures.
-$(BUILD)/tolnar_tt.s2p: gds rtl spice/*.sp benches/sparam.sp benches/fixture.inc measure/*.py
+$(BUILD)/tolnar_tt.s2p: $(BUILT) spice/*.sp benches/sparam.sp benches/fixture.inc measure/*.py
 	@mkdir -p $(SIM)
 	signoff sim signoff/tolnar.toml sparam $(TYPICAL) --out $(SIM)/sparam 2>&1 | tee $(SIM)/sparam.log
 	grep -Eq '^sparam tt: [a-z_0-9]+=' $(SIM)/sparam.log
@@ -27,7 +31,7 @@ $(BUILD)/tolnar_tt.s2p: gds rtl spice/*.sp benches/sparam.sp benches/fixture.inc
 # ------------------------------------------------------------------
 # Without a calibration the detector's post exits non-zero. That failure is
 # let through, and calibrate reads the run's own tables.
-calibrate: gds rtl
+calibrate: $(BUILT)
 	@mkdir -p $(SIM)
 	signoff sim signoff/tolnar.toml detector $(TYPICAL) --out $(SIM)/detector 2>&1 | tee $(SIM)/detector.log
 	grep -Eq '^detector tt: ([a-z_0-9]+=|the post of bench detector exited)' $(SIM)/detector.log
@@ -36,7 +40,7 @@ calibrate: gds rtl
 # ------------------------------------------------------------------
 # Crossings, outside CI
 # ------------------------------------------------------------------
-crossings: gds rtl
+crossings: $(BUILT)
 	$(PYTHON) crossings/run.py
 
 # ------------------------------------------------------------------
@@ -44,7 +48,7 @@ crossings: gds rtl
 # ------------------------------------------------------------------
 MODEL_CORNERS := tt slow_hot slow_cold fast_cold
 
-model: gds rtl
+model: $(BUILT)
 	@mkdir -p $(BUILD)/model
 	for corner in $(MODEL_CORNERS); do \
 		signoff sim signoff/tolnar.toml model --corner $$corner --samples 0 --out $(BUILD)/model/$$corner 2>&1 | tee $(BUILD)/model/$$corner.log; \
@@ -59,7 +63,7 @@ model: gds rtl
 # levels are let through; the recipe stops only when a run printed nothing.
 DET_LEVELS := 10m,14m,20m,28m,40m,56m,80m,113m
 
-detector-transfer: gds rtl
+detector-transfer: $(BUILT)
 	@mkdir -p $(BUILD)
 	signoff sim signoff/tolnar.toml detector $(TYPICAL) --at det_vpk=$(DET_LEVELS) -j 4 \
 		--out $(BUILD)/detector_transfer 2>&1 | tee $(BUILD)/detector_transfer.log
@@ -79,11 +83,13 @@ datasheet:
 # ------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------
-gds:
+gds: $(GDS)
+
+$(GDS) &: layout/core.py
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
 	$(PYTHON_EXE) layout/core.py
 
-layout-png: gds
+layout-png: $(GDS)
 	$(PYTHON_EXE) layout/plot.py
 
 # ------------------------------------------------------------------
@@ -94,9 +100,9 @@ layout-png: gds
 # SystemVerilog sources it writes one called .so, which is renamed here.
 VLNGGEN := $(BUILD)/rtl/vlnggen
 
-rtl: $(BUILD)/rtl/tolnar_seq_cosim.so
+rtl: $(COSIM)
 
-$(BUILD)/rtl/tolnar_seq_cosim.so: rtl/tolnar_seq_cosim.sv rtl/tolnar_seq.sv
+$(COSIM): rtl/tolnar_seq_cosim.sv rtl/tolnar_seq.sv
 	rm -rf $(VLNGGEN) && mkdir -p $(VLNGGEN)
 	cd $(VLNGGEN) && ngspice vlnggen -- -sv --top-module tolnar_seq_cosim $(abspath $^) > vlnggen.log 2>&1 \
 		|| { cat vlnggen.log; exit 1; }
@@ -111,7 +117,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds rtl
+signoff: $(BUILT)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

@@ -22,8 +22,8 @@ The table below gives each finding of the first review.
    ID   Severity Failing case                                     Fix                                                       Covered by
    ==== ======== ================================================ ========================================================= =================================================
    R1   blocker  NR bandwidth gain out of reach: the edge was set Lines sized for a cut-off near 100 GHz, later 125 pH and   bandwidth bench (nr_bandwidth), sparam to 60 GHz
-                 by the lines' cut-off, not by loss, and Lg       50 fF. Lg resonance above the NR-off edge. NR collector   (rollett_k, rollett_delta), kick (settling),
-                 resonated inside the band                        fed by an active cascode (F1). Line equations run first   ``model.nr_bandwidth`` in the model's tests
+                 by the lines' cut-off, not by loss, and Lg       50 fF. Lg resonance above the NR-off edge. NR collector   (rollett_k, rollett_delta), kick (settling). The
+                 resonated inside the band                        fed by an active cascode (F1). Line equations run first   row is recorded out of reach (F6 below)
    R2   blocker  Gain cell too weak at slow_hot (Nx 2, 3 mA)      CE and CB at Nx 4 and 3.5 mA with no emitter resistor     sparam (s21) at slow_hot, tone (function)
    R3   major    NR HBT over 1.5 V Vce with its tail off          With NR off the feed is switched off and the collector    dc bench with NR enabled and disabled (vce,
                                                                   falls to ground with the base                             vce_mismatch)
@@ -88,4 +88,47 @@ named in ``doc/failures.rst``.
                                                                   replica's base, 175 uA), so the tester's charge never     moves at most 0.19 mV while TEST is loaded
                                                                   leaves VBB
    ==== ======== ================================================ ========================================================= =================================================
+
+4. Review of the drawn core
+---------------------------
+
+The fourth review measured the drawn core at the corners and read the
+drawn cells. The findings that are built are given in the table below,
+with the runs of ``signoff run signoff/tolnar.toml`` that cover them.
+
+.. table:: Fourth review, built
+
+   ==== ======== ================================================ ========================================================= =================================================
+   ID   Severity Failing case                                     Fix                                                       Covered by
+   ==== ======== ================================================ ========================================================= =================================================
+   F6   out of   The NR bandwidth row cannot reach 6%: the edge   nr_bandwidth carries out_of_reach in the locked limits,   bandwidth bench (nr_bandwidth, printed unmet; own
+        reach    sits on the lines' cut-off cliff, and 6% needs   with three attempt records under ``doc/attempts/``, each  row nr_edge_on at typical, at least 94 GHz); the
+                 about -8 mS per NR cell at 100 GHz against the   run again on 2026-12-23. The NR cells stay as they are    records of NR strength, coupling and size
+                 drawn cell's -2.9 mS
+   F7   major    The VBB loop rings after a load step, and the    R_iso raised from 25 to 200 ohm, which keeps the 20 pF on vbb_loop bench at every corner (own row
+                 overshoot row read neither the loop's margin     VBB out of the loop, with rb at 16 x (R_TG + R_iso). The  vbb_phase_margin, at least 45 degrees, from Tian's
+                 nor the load step alone                          overshoot row is replaced by the loop's phase margin      injections at the replica's collector); vbb_step
+                                                                                                                            (vbb_loop)
+   F14  major    The replica's PMOS source leaves saturation on   One wide source on vcol, saturated from 0.29 V, with a    dc bench at 2.375 and 2.625 V at every corner, NR
+                 vcol when NR is on, so the cells' current        reference held at its Vsd by a cascode, and a cascoded    on and off (own rows replica_current, within 2% of
+                 follows the NR state, and ISG's copy cannot see  NMOS sink. ISG's copy has a cascode on the VBB copy, so   875 uA, and cell_current_nr, under 2%); ripple
+                 it                                               its drain follows the replica's                           bench (supply_ripple)
+   ==== ======== ================================================ ========================================================= =================================================
+
+The other findings of that review are not built yet. Each stands in
+``signoff/pending`` under a key of its own, as listed below.
+
+.. table:: Fourth review, not built yet
+
+   ==== ======== ================================================================================================
+   ID   Severity Failing case
+   ==== ======== ================================================================================================
+   F8   major    The drawn cells' DC paths exceed the kit's current densities, and nothing checks them
+   F9   major    With NR on, the NR cells' collector noise costs 2 dB of noise figure in band, and the low-noise
+                 mode (NR off) has no rows of its own
+   F10  major    With IREF at 0 the bias has no defined state, and the dividers stay on
+   F11  major    Enabling NR in mission mode takes the NR HBT's Vce to 2.37 V and the feed cascode's Vgs to -2.12 V
+   F12  major    Switching every current off leaves no defined voltage split across the HBTs
+   F13  major    NR_EN high with IREF absent puts 2 to 2.6 V on the thin-oxide feed devices
+   ==== ======== ================================================================================================
 

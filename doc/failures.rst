@@ -24,15 +24,14 @@ enabled. Three attempts are recorded.
    3       Realisable choke feed, 51 fF coupling, Lg 175p +7.2% (met)  none
    ======= ============================================== ============ ===================================
 
-The line equations showed the same limit before the cells were tuned. On
-the plan's lines the planned cells give +2.1% and at most +4.1%
-(``python3 -m model.nr_bandwidth model/planned.toml``). On 125 pH and
-50 fF they give +5.2%, and 6% needs 1.74 times the planned NR strength
-(``model/first_cut.toml``). Variants of attempt 2 (Lg of 150 to 300 pH,
-a 5.8 um coupling MIM, 2 mA tails, Nx 3) gave between -2.7% and +5.4%.
-An NR cell of Nx 4 with Lg of 600 pH reported +6.6%, but only through a
-notch in the NR-off response at 61 GHz, which is not a band edge, so it
-was rejected.
+The line equations of the planning model, since folded into the model
+of record, showed the same limit before the cells were tuned: on the
+plan's lines the planned cells gave +2.1% and at most +4.1%, and on
+125 pH and 50 fF +5.2%, where 6% needed 1.74 times the planned NR
+strength. Variants of attempt 2 (Lg of 150 to 300 pH, a 5.8 um coupling
+MIM, 2 mA tails, Nx 3) gave between -2.7% and +5.4%. An NR cell of Nx 4
+with Lg of 600 pH reported +6.6%, but only through a notch in the NR-off
+response at 61 GHz, which is not a band edge, so it was rejected.
 
 2. NR choke without self-resonance
 ----------------------------------
@@ -159,24 +158,22 @@ NR cell rows in signoff/pending.
 ---------------------
 
 The locked row asks for 6% more -3 dB bandwidth with NR on than off. On
-the extracted cells at typical the bandwidth bench reads 95.3 and
-92.2 GHz, +3.3% (``signoff run signoff/tolnar.toml``, 2026-12-22). Three attempts were recorded on the schematic:
-
-- NR strength: Lg of 200 and 225 pH, feed current from 1.2 to 2 mA.
-  The best was +5.0% (225 pH), with the NR-on edge unmoved at 97.8 GHz.
-- Coupling MIM and C_ek: MIMs of 8, 10, 14 and 18 um, and the lines
-  retuned for C_ek of 25 and 35 fF. Between +3.4% and +5.6%, and the
-  NR-on edge stayed between 96.9 and 99.5 GHz.
-- Larger device and series inductance: Nx 3 reached +7.0%, and 30 to
-  70 pH between the tap and the cell +15 to +19%, but only because the
-  NR-off edge fell (to 91 and 75 to 88 GHz), while the NR-on edge fell
-  too. Neither was taken, since both make the amplifier worse.
-
-With ideal capacitors in place of the NR cells the edge is 94.9 GHz for
-30 fF and 96.6 GHz for 11 fF, so the NR cells add only 3 to 4 GHz. They
-can restore the signal only for G3 and G4, which follow them on the base
-line, and the collector line's loss is out of their reach. The row stays
-open in signoff/pending with its best figure.
+the extracted cells at typical the bandwidth bench reads 95.0 and
+92.1 GHz, +3.1% (95.3 and 92.2 GHz before the bias repairs of note 18
+raised the cells' current). The edge sits on the lines' cut-off cliff, where S21
+falls 0.3 dB per GHz: NR lifts the plateau below it but cannot move it
+(design review, finding F6). Three attempts were run again on
+2026-12-23 at typical and are recorded under ``doc/attempts/``: NR
+strength (Lg and feed current), coupling (the coupling MIM with the
+lines retuned for its C_ek) and size (Nx 3 and a series tap
+inductance). On the schematic several variants pass 6% (Lg of 200 pH
+and more, Nx 3 retuned, a 30 pH tap inductance), but each lowers the
+NR-off edge or puts a notch at the NR-on edge, and on the extracted
+cells none passes. The best run that lowers neither edge is a 2.0 mA
+feed on the schematic, +5.6%, which on the extracted cells lowers the
+NR-on edge. The row stays unmet, recorded out of reach, with its best
+figure in signoff/pending. The NR-on edge is now an own row at typical
+(at least 94 GHz), so that a later change cannot cost bandwidth unseen.
 
 13. Noise of the NR cells
 -------------------------
@@ -192,16 +189,37 @@ fall with less NR current.
 14. VBB loop phase margin
 -------------------------
 
-The vbb_step bench now also prints the overshoot of VBB after the 10 uA
-step. It reads 0.53 at typical and up to 0.95 at slow_hot against 0.2
-(about 48 degrees): VBB rings near 50 MHz. The replica's collector
-integrates at about 270 MHz of unity gain, above the pole that the
-follower makes with R_iso and the 20 pF on VBB. Three changes were
-tried: twice the compensation at the replica (0.44 at typical), 2.7
-times the follower current (0.98), and a resistor in series with the
-compensation (0.40 to 0.99). None met the row, which stays open in
-signoff/pending.
+The vbb_step bench printed an overshoot figure, the first dip of VBB
+after the 10 uA step against its final value, with a limit of 0.2. It
+read 0.45 to 0.95. The figure mixed two things. The first dip is the
+20 pF on VBB discharging before the loop acts, which says nothing of the
+loop's margin, and the final value came after a 0.5 us drift. The row
+was replaced by the loop's phase margin, from the new bench
+``benches/vbb_loop.sp``. It breaks the loop at the replica's collector
+with a series probe (vloop) and injects a voltage and then a current
+there (Tian's method), so that both sides keep their loading.
 
+On the old bias that bench read 49.6, 58.9, 56.6 and 45.2 degrees at tt,
+slow_hot, slow_cold and fast_cold (schematic bias, extracted cells), with
+crossovers of 42 to 68 MHz, but only 15 to 32 dB of loop gain at DC,
+because the replica's source sat in triode (note 18). With that source
+mended the loop gain at DC rises by 30 to 50 dB and the crossover stays
+near the follower's pole (its 1/gm at 150 uA plus R_iso, on the 20 pF
+of VBB), where the loop would have lost its margin. R_iso is now 200
+ohm, which keeps the 20 pF out of the loop above about 40 MHz, and the
+replica's base resistor rb is 4.0 kohm, 16 x (R_TG + R_iso), so the
+cells' base-current drop is still cancelled. The bench now reads 81 to
+86 degrees at 43 to 81 MHz at the four corners.
+
+The step at slow_hot shows the change. Before, VBB dipped 0.78 mV
+within 6 ns, came back to 0.15 mV at 15 to 20 ns, went down to 0.37 mV
+at 30 ns and drifted to its final 0.40 mV over 0.5 us. After, VBB falls
+without ringing to 2.08 mV at 107 ns and settles at 2.04 mV. The final
+value is larger because the step's 10 uA now flows through the 200 ohm
+R_iso outside the loop, which regulates the follower's output. The
+cells' DC base current through R_iso is cancelled by rb, and the tester
+reads VBB through its own follower copy, so nothing else loads it. The
+vbb_loop row reads 1e-8 to 5e-8 at the four corners.
 
 15. NR cell disabled at a hot crossing
 --------------------------------------
@@ -250,3 +268,38 @@ integration method, kit buffer cells at the outputs, Verilator for
 Icarus). With 0.3 ns edges (65 fF of load with its route) it runs at
 every corner.
 
+
+18. Replica source out of headroom
+----------------------------------
+
+The replica's 875 uA PMOS source hung from vcol, which falls by the NR
+feeds' 3.3 mA through R_TD when NR is on. At slow_cold and 2.375 V it had
+0.33 V across it with NR on, left saturation, and VBB followed the
+collector line: the first gain cell carried 2.89 mA with NR on against
+3.32 mA with NR off. ISG's copy had 1.8 V across it, so it reported the
+intended current.
+
+A cascoded source from VCCF was tried first. It held the current within
+1% and the cells within 0.2% between NR states, but the ripple bench
+read -16.6 dB at fast_cold, against -36.9 dB now. The cascode's gate and
+source follow VCCF, so its Cgd and drain junction, about 1 pF on a
+1400 um device, coupled the VCC ripple into the replica's collector.
+
+The source now stays on vcol, which carries no VCC ripple, as one wide
+device (1050/1 um at 0.83 uA/um) that is saturated from 0.29 V of Vsd.
+Its reference holds its own device at about 0.3 V of Vsd through a
+cascode, so that the ratio holds over the replica side's range of 0.29
+to 0.85 V. The reference's NMOS sink is cascoded too, because with pr
+on its drain it ran 2 to 3% over the IREF diode. That cascode's gate
+was first put on VCAS, which stalled the dc bench's operating point at
+slow_cold, 2.625 V, with NR off; it is on the replica's collector now.
+ISG copies the source with a cascode whose gate sits on the VBB copy,
+one Vbe under the replica's collector, so the copy's drain follows the
+replica's (within 0.06 V) and loses headroom with it.
+
+The dc bench now prints the replica's collector current, the source's
+Vsd and each gain cell's collector current in both NR states. At 2.375
+and 2.625 V at the four corners the replica reads 864.8 to 884.4 uA
+(within 1.2% of 875 uA), and the cells move by at most 0.83% between
+the NR states (``signoff sim signoff/tolnar.toml dc``, schematic bias,
+extracted cells).

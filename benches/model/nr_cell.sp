@@ -34,6 +34,11 @@ xtwin tap2 base2 nb2 vnf pcas pen 0 nr_cell
 xlg2 base2 nb2 ind_q10 l=175p
 vtap2 tap2 0 dc {tap2_level}
 
+* The ISN copy's source node (xbias.xs) meets a singular matrix in this
+* deck's operating point at fast_cold. A 1 Tohm shunt on every node keeps
+* it solvable and carries 2 pA at most.
+.option rshunt=1e12
+
 .nodeset v(xdut.col)={collector_level} v(xtwin.col)={collector_level} v(nb)={nb_level} v(nb2)={nb_level}
 
 * ports
