@@ -61,7 +61,7 @@ xccomp4 rep gnd cap_cmim w=57.7u l=57.7u
 
 xqf vcf rep vbbi gnd npn13G2 Nx=1                          ; follower
 xrcf vccf vcf gnd rppd w=1u l=10.2u b=0 m=1                   ; 2.7 kohm, keeps the follower's Vce under 1.4 V
-xriso vbbi vbb gnd rsil w=1u l=26u b=0 m=1                 ; 200 ohm R_iso, 6 mV of the cells' base current
+xriso vbbi vbb gnd rsil w=1u l=26u b=0 m=1                 ; 200 ohm R_iso, about 5 mV of the cells' base current
 
 * VBB sense copy
 * The tester reads VBB through a second follower on the same base, so

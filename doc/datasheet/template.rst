@@ -173,7 +173,7 @@ Each selection then dwells for eight TCK periods, and the tester reads
 TEST at the end of the dwell. A step takes 4.5 us at 2 MHz. Taking TMODE
 or RST_N low restarts the sequence at step 0. The tester's 1 Mohm reads
 TEST up to 1.1% below the selected node, through the 9.1 kohm taps of
-DET, DETREF and the VBB copy and through the sources of ISG (8 kohm) and
+DET, DETREF and the VBB copy and through the sources of ISG (7 kohm) and
 ISN (10 kohm). VBB is read through a copy of its follower, so the
 tester's charge never leaves VBB.
 

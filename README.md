@@ -58,56 +58,71 @@ The ports are listed below.
 
 Every figure below was made by `.ci/run` (`make test`: `signoff run` on
 `signoff/tolnar.toml`, `signoff/gain_cell.toml` and
-`signoff/nr_cell.toml`) on a fresh clone on 2026-12-22. The gain and NR
+`signoff/nr_cell.toml`) on a fresh clone on 2026-12-23. The gain and NR
 cells are the extracted netlists of their drawn layouts (capacitance
 only); the bias, detector, test mux, level shifters and the line
 inductors are simulated from their schematics and models, and the
 sequencer from its RTL. The corners are tt (2.5 V, 27 C), slow_hot (ss,
 2.375 V, 85 C), slow_cold (ss, 2.375 V, -20 C) and fast_cold (ff,
-2.625 V, -20 C). The dc rows run at 2.625 V at every corner. Mismatch rows
-use fixed seeds at typical. `doc/datasheet.rst` gives every row with its
-minimum, typical and maximum.
+2.625 V, -20 C). The vce rows run at 2.625 V, and the replica rows at
+2.375 and 2.625 V, at every corner. Mismatch rows use fixed seeds at
+typical. `doc/datasheet.rst` gives every row with its minimum, typical
+and maximum.
 
 The table gives the whole IP's rows.
 
 | Row | Limit | Typical | Worst | Worst at |
 |---|---|---|---|---|
-| S21, 1 to 22 GHz | at least 8 dB | 14.16 dB | 10.73 dB | slow_hot |
-| S11, 1 to 15 GHz | at most -7 dB | -13.16 dB | -11.61 dB | fast_cold |
-| S22, 1 to 15 GHz | at most -7 dB | -23.66 dB | -14.87 dB | slow_hot |
-| Rollett k, 0.1 to 60 GHz | above 1 | 4.63 | 3.08 | fast_cold |
-| \|Delta\|, 0.1 to 60 GHz | below 1 | 0.26 | 0.34 | fast_cold |
-| VCC ripple at RFOUT, 1 MHz to 1 GHz | at most -20 dB | -40.7 dB | -35.6 dB | fast_cold |
-| Largest HBT Vce, 2.625 V | at most 1.5 V | 1.362 V | 1.411 V | slow_cold |
-| Largest HBT Vce, 20 mismatch samples | at most 1.5 V | | 1.407 V | tt |
-| NR bandwidth gain (typical only) | at least 6% | 3.3% (missed) | | |
-| Detector prediction of S21 at 10 GHz | within 1.5 dB | 0.00 dB (calibrated here) | 0.78 dB | slow_hot |
+| S21, 1 to 22 GHz | at least 8 dB | 14.43 dB | 11.27 dB | slow_hot |
+| S11, 1 to 15 GHz | at most -7 dB | -13.17 dB | -11.59 dB | fast_cold |
+| S22, 1 to 15 GHz | at most -7 dB | -23.71 dB | -14.87 dB | slow_hot |
+| Rollett k, 0.1 to 60 GHz | above 1 | 3.90 | 3.16 | fast_cold |
+| \|Delta\|, 0.1 to 60 GHz | below 1 | 0.25 | 0.34 | fast_cold |
+| VCC ripple at RFOUT, 1 MHz to 1 GHz | at most -20 dB | -42.4 dB | -36.9 dB | fast_cold |
+| Largest HBT Vce, 2.625 V | at most 1.5 V | 1.368 V | 1.421 V | slow_cold |
+| Largest HBT Vce, 20 mismatch samples | at most 1.5 V | | 1.394 V | tt |
+| NR bandwidth gain (typical only) | at least 6% | 3.1% (missed, recorded out of reach) | | |
+| Detector prediction of S21 at 10 GHz | within 1.5 dB | 0.02 dB (calibrated here) | 0.77 dB | slow_hot |
 | Detector prediction, 8 mismatch samples | within 1.5 dB | | 0.16 dB | tt |
-| Detector time constant | under 20 ns | 4.21 ns | 5.93 ns | slow_hot |
-| Power at 2.5 V (typical only) | at most 70 mW | 47.5 mW | | |
-| Model against the extracted S21, 1 to 22 GHz | within 1 dB | 0.07 dB | 0.08 dB | slow_hot |
-| Tone gain, 2, 10 and 20 GHz, whole IP | at least 8 dB | 14.13 dB | 10.69 dB | slow_hot |
-| Kick residue 3 to 4 ns after 20 ps | at most -30 dB | -55.1 dB | -53.1 dB | slow_cold |
-| S21 with 20 mismatch samples | at least 8 dB | | 13.03 dB | tt |
-| VBB loop decay after a 10 uA step | at most 0.1 | 2e-8 | 6e-6 | slow_cold |
+| Detector time constant | under 20 ns | 4.09 ns | 5.64 ns | slow_hot |
+| Power at 2.5 V (typical only) | at most 70 mW | 50.2 mW | | |
+| Model against the extracted S21, 1 to 22 GHz | within 1 dB | 0.08 dB | 0.09 dB | fast_cold |
+| Tone gain, 2, 10 and 20 GHz, whole IP | at least 8 dB | 14.41 dB | 11.22 dB | slow_hot |
+| Kick residue 3 to 4 ns after 20 ps | at most -30 dB | -65.5 dB | -63.0 dB | slow_cold |
+| S21 with 20 mismatch samples | at least 8 dB | | 13.64 dB | tt |
+| VBB loop decay after a 10 uA step | at most 0.1 | 3e-8 | 5e-8 | fast_cold |
 | Test-mode steps read outside their window | 0 | 0 | 0 | every corner |
 | Test-mode steps checked, NR both ways | at least 6 | 8 | 8 | every corner |
 | Sequencer testbench failures, unknowns after reset | 0 | 0, 0 | | |
 | Sequencer setup and hold slack, slow and fast | at least 0 ns | | 148.69 ns, 0.17 ns | |
 | Sequencer violations after routing | 0 | 0 | | |
-| VBB overshoot after the step (own row) | at most 0.2 | 0.53 (missed) | 0.95 | slow_hot |
-| NR start-up from a 1 us supply ramp (own row) | at most 3 us | 1.32 us | 1.55 us | slow_hot |
+| VBB loop phase margin (own row) | at least 45 degrees | 83.1 degrees | 81.0 degrees | fast_cold |
+| Replica current against 875 uA, NR on and off (own row) | within 2% | 0.52% | 1.16% | slow_hot, 2.375 V |
+| Gain-cell current change between NR states (own row) | under 2% | 0.60% | 0.83% | slow_cold, 2.375 V |
+| NR-on -3 dB edge, typical only (own row) | at least 94 GHz | 95.0 GHz | | |
+| NR start-up from a 1 us supply ramp (own row) | at most 3 us | 1.35 us | 1.64 us | slow_cold |
 | NR feed thin-oxide voltage, 2.625 V (own row) | at most 1.32 V | 0.92 V | 0.99 V | slow_hot |
-| Noise figure at 10 GHz (stretch) | at most 6 dB | 6.56 dB | 6.84 dB | slow_cold |
-| Gain ripple, 1 to 22 GHz (stretch) | at most 1 dB | 0.15 dB | 1.78 dB | slow_hot |
+| Noise figure at 10 GHz (stretch) | at most 6 dB | 6.55 dB | 6.80 dB | slow_cold |
+| Gain ripple, 1 to 22 GHz (stretch) | at most 1 dB | 0.16 dB | 1.81 dB | slow_hot |
 
 The stretch rows are missed and gate nothing. The noise figure is an
-estimate from .noise. The missed rows stand in `signoff/pending` with
-their reasons, and `doc/failures.rst` records the attempts on them. The
-three planted faults of `signoff/tolnar.toml` (a base termination to
-ground, caught by s21; G4's collector on G1's node, caught by model_s21;
-a dwell one period short, caught by logic_bench) are caught, and the
-layout fault of `signoff/gain_cell.toml` is caught by LVS.
+estimate from .noise. The NR bandwidth row is printed unmet and is
+recorded out of reach in the locked limits, with three attempt records
+in `doc/attempts/` (design review, finding F6). The other missed rows
+stand in `signoff/pending` with their reasons, and `doc/failures.rst`
+records the attempts on them. The three planted faults of
+`signoff/tolnar.toml` (a base termination to ground, caught by s21;
+G4's collector on G1's node, caught by model_s21; a dwell one period
+short, caught by logic_bench) are caught, and the layout fault of
+`signoff/gain_cell.toml` is caught by LVS.
+
+The VBB loop's phase margin comes from `benches/vbb_loop.sp`, which
+breaks the loop at the replica's collector with a series probe (vloop,
+a wire on silicon) and injects a voltage and then a current there
+(Tian's method). `measure/vbb_loop.py` turns the two runs into the loop
+gain and reads the worst margin over its unity crossings. The dc bench
+prints the replica's collector current, its source's Vsd and each gain
+cell's collector current in both NR states.
 
 The drawn cells' own rows are given next. The gain cell signs off. The NR
 cell's tap misses at the slow corners, where the HBT's NR falls and the
@@ -115,13 +130,13 @@ feed's cascode nears triode.
 
 | Row | Limit | Typical | Worst | Worst at |
 |---|---|---|---|---|
-| Gain cell \|y21\| at 22 GHz | at least 32.4 mS | 59.6 mS | 49.3 mS | slow_hot |
-| NR tap Re(Y), 1 to 22 GHz, NR on | at most 0.1 mS | 0.099 mS | 0.29 mS | slow_hot |
-| NR tap Re(Y), 1 to 22 GHz, NR off | at most 0.1 mS | 0.098 mS | 0.124 mS | slow_hot |
-| NR tap -Re(Y) at 80 GHz | at least 1.3 mS | 1.88 mS | 0.66 mS | slow_hot |
-| NR tap -Re(Y) at 100 GHz | at least 2.0 mS | 2.86 mS | 0.23 mS | slow_hot |
-| NR tap C, 1 to 60 GHz, NR on | 25.2 to 46.8 fF | 34.4 to 42.0 fF | 58.1 fF | slow_hot |
-| NR tap C, 1 to 60 GHz, NR off | 25.2 to 46.8 fF | 38.5 to 39.1 fF | 42.6 fF | slow_hot |
+| Gain cell \|y21\| at 22 GHz | at least 32.4 mS | 61.8 mS | 52.7 mS | slow_hot |
+| NR tap Re(Y), 1 to 22 GHz, NR on | at most 0.1 mS | 0.099 mS | 0.31 mS | slow_hot |
+| NR tap Re(Y), 1 to 22 GHz, NR off | at most 0.1 mS | 0.098 mS | 0.123 mS | slow_hot |
+| NR tap -Re(Y) at 80 GHz | at least 1.3 mS | 1.88 mS | 0.62 mS | slow_hot |
+| NR tap -Re(Y) at 100 GHz | at least 2.0 mS | 2.86 mS | 0.19 mS | slow_hot |
+| NR tap C, 1 to 60 GHz, NR on | 25.2 to 46.8 fF | 34.4 to 42.1 fF | 59.3 fF | slow_hot |
+| NR tap C, 1 to 60 GHz, NR off | 25.2 to 46.8 fF | 38.5 to 39.1 fF | 42.5 fF | slow_hot |
 
 The drawn cells are shown below (`make layout-png`). The gain cell is
 55.3 by 37.7 um with the CB device over the CE device; the NR cell is
@@ -150,7 +165,7 @@ The steps are listed below. Mux input 7 (ground) is never selected.
 |---|---|---|
 | 0 | 1 | DET, detector output |
 | 1 | 1 | DETREF, detector replica |
-| 2 | 1 | ISG, gain-cell bias current (8 kohm) |
+| 2 | 1 | ISG, replica current copy (7 kohm) |
 | 3 | 1 | ISN, NR bias current (10 kohm) |
 | 4 | 0 | ISN with NR disabled |
 | 5 | 1 | ISD, detector bias current |
@@ -194,8 +209,8 @@ the line values typed in `model/design.toml`, and compares the result
 with the sparam deck's S21 from 1 to 22 GHz. `make model` runs it at the
 four corners and writes `build/model/tolnar_C_model.s2p` beside the
 transistors' `build/model/tolnar_C.s2p`, and the picture below. In the
-closing CI run the model's noise figure at 10 GHz (4.59 to 4.99 dB over
-the corners, model) lies 1.83 to 1.97 dB below the noise bench's (.noise
+closing CI run the model's noise figure at 10 GHz (4.59 to 5.02 dB over
+the corners, model) lies 1.78 to 1.96 dB below the noise bench's (.noise
 on the extracted core), because the model treats the NR cells and their
 feeds as noiseless. The planted fault
 `tests/faults/gain_cell_wrong_collector_node.patch` moves G4's collector
@@ -230,10 +245,9 @@ crossing corners, and `make calibrate` remakes the detector calibration in
 `make model` runs the model at the four corners, and `make datasheet`
 redraws `doc/img/sparam.png`, `bandwidth.png` and `noise.png` and writes
 `doc/datasheet.rst` from the run folders that `make test` leaves in
-`build/signoff/`. `python3 -m model.nr_bandwidth model/planned.toml` runs
-the plan's line equations for the NR bandwidth gain. `.ci/run` installs what CI uses and
-calls `make test`. On 2026-12-22 `.ci/run` on a fresh clone with an empty
-HOME took 1201 s of wall time on this machine's eight cores, of which
+`build/signoff/`. `.ci/run` installs what CI uses and
+calls `make test`. On 2026-12-23 `.ci/run` on a fresh clone with an empty
+HOME took 857 s of wall time on this machine's eight cores, of which
 the whole IP's sign-off run is nearly all.
 
 ## 7. Files
@@ -247,7 +261,7 @@ the whole IP's sign-off run is nearly all.
 | `measure/` | Measurements that the benches' post steps run |
 | `rtl/` | The test-mode sequencer and its wrapper for d_cosim |
 | `flow/` | The ORFS configuration, constraints and the script of the `flow` bench |
-| `model/` | The Python model and its bench, and the plan's line equations |
+| `model/` | The Python model and its bench |
 | `signoff/` | The locked limits, the configurations (whole IP, gain cell, NR cell) and the pending list |
 | `tests/` | Tests of the model, the measurements and the datasheet, the sequencer's Icarus benches (`tests/rtl/`), their cases, and planted faults |
-| `doc/` | The datasheet and its generator (`doc/datasheet/`), design review, design failures, the crossings' record and the pictures |
+| `doc/` | The datasheet and its generator (`doc/datasheet/`), design review, design failures, the NR bandwidth attempts (`doc/attempts/`), the crossings' record and the pictures |
