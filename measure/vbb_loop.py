@@ -59,11 +59,13 @@ def margin(frequency, gain):
     return worst
 
 
+NODE = "v(xdut.xbias.rep)"
+PROBE = "i(v.xdut.xbias.vloop)"
+
+
 def measure(folder):
-    frequency, v1, i1 = need(read(folder / "vbb_loop_voltage.dat"), "frequency", "v(xdut.xbias.rep)",
-                             "i(v.xdut.xbias.vloop)")
-    frequency2, v2, i2 = need(read(folder / "vbb_loop_current.dat"), "frequency", "v(xdut.xbias.rep)",
-                              "i(v.xdut.xbias.vloop)")
+    frequency, v1, i1 = need(read(folder / "vbb_loop_voltage.dat"), "frequency", NODE, PROBE)
+    frequency2, v2, i2 = need(read(folder / "vbb_loop_current.dat"), "frequency", NODE, PROBE)
     if len(frequency) != len(frequency2) or np.any(frequency.real != frequency2.real):
         raise MeasureError("the two runs have different frequencies")
 

@@ -8,8 +8,8 @@ from measure import vbb_loop
 from measure.wrdata import MeasureError
 
 FREQUENCY = np.logspace(0, 10, 801)
-VOLTAGE = "v(xdut.xbias.rep)"
-CURRENT = "i(v.xdut.xbias.vloop)"
+VOLTAGE = vbb_loop.NODE
+CURRENT = vbb_loop.PROBE
 
 
 def two_pole(gain, pole1, pole2, frequency=FREQUENCY):
