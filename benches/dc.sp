@@ -16,6 +16,8 @@ rload load 0 50
 + v(xdut.xdet.colref) v(xdut.xdet.mid) v(xdut.vcol) v(xdut.xbias.ssg) i(v.xdut.xbias.vloop)
 + i(l.xdut.xamp.xlc0.l1) i(l.xdut.xamp.xlc1.l1) i(l.xdut.xamp.xlc2.l1) i(l.xdut.xamp.xlc4.l1)
 + i(l.xdut.xamp.xlc5.l1) i(l.xdut.xamp.xlc6.l1)
++ @q.xdut.xamp.xnr1.xq1.qnpn13g2[ic] @q.xdut.xamp.xnr1.xq1.qnpn13g2[ie]
++ @q.xdut.xamp.xnr2.xq1.qnpn13g2[ic] @q.xdut.xamp.xnr2.xq1.qnpn13g2[ie]
 
 .control
 let vce_max_v = 0
@@ -218,6 +220,20 @@ foreach state on off
   if final > vce_max_v
     let vce_max_v = final
   end
+
+  * NR cells' currents, for the drawn paths
+  let inr = @q.xdut.xamp.xnr1.xq1.qnpn13g2[ic]
+  let final = 1e3 * inr[last]
+  echo nr1_ic_ma_$state = $&final
+  let inr = -@q.xdut.xamp.xnr1.xq1.qnpn13g2[ie]
+  let final = 1e3 * inr[last]
+  echo nr1_ie_ma_$state = $&final
+  let inr = @q.xdut.xamp.xnr2.xq1.qnpn13g2[ic]
+  let final = 1e3 * inr[last]
+  echo nr2_ic_ma_$state = $&final
+  let inr = -@q.xdut.xamp.xnr2.xq1.qnpn13g2[ie]
+  let final = 1e3 * inr[last]
+  echo nr2_ie_ma_$state = $&final
 
   * NR feed cascodes, thin oxide
   let vmos = abs(v(xdut.xamp.xnr1.x) - v(xdut.xamp.xnr1.col))

@@ -7,7 +7,7 @@
 
 * Full sections of 125 pH on 50 fF of cell and pad capacitance give
 * 50 ohm and a cut-off near 127 GHz, so the edge is set by loss.
-.subckt amplifier rfin rfout vbb vcas vcol ct vnf pcas pen gnd
+.subckt amplifier rfin rfout vbb vcas vcol ct vnf pcas pen n1 n2 gnd
 + l_line=125p l_nr=107.5p l_mid=90p l_g=175p
 
 * input block

@@ -4,7 +4,7 @@
 .subckt nr_cell in base nb vfeed pcas pen gnd
 
 * coupling
-xcc col in cap_cmim w=14u l=14u           ; 0.29 pF, top plate on the collector, C_ek about 36 fF drawn
+xcc col in cap_cmim w=11u l=11u           ; 0.18 pF, top plate on the collector, C_ek about 36 fF drawn
 
 * common-base device
 xq1 col base e gnd npn13G2 Nx=2           ; 1.5 mA
@@ -13,8 +13,10 @@ xrs e gnd gnd rppd w=4u l=0.6u b=0 m=1    ; 56 ohm emitter resistor
 * base AC ground and DC level
 * The cell sets its own level: the feed current is fixed, and rdc
 * carries the base current from the collector to nb, so the collector
-* sits Ib x rdc above the base. rdc is the only DC path at the
-* collector, so it must stay above about 30 kohm.
+* sits Ib x rdc above the base. The bias supplies a fixed share of the
+* base current at nb, which holds the collector near the base level at
+* the slow corners, where the base current is largest. rdc is the only
+* DC path at the collector, so it must stay above about 30 kohm.
 xcb nb gnd cap_cmim w=36.5u l=36.5u       ; 2 pF under Lg
 xrdc col nb gnd rhigh w=0.5u l=12u b=0 m=1 ; 39 kohm
 
@@ -27,8 +29,10 @@ xrdc col nb gnd rhigh w=0.5u l=12u b=0 m=1 ; 39 kohm
 * The cascode's source sees only r1 and the switch behind it. A
 * mirror device there put 0.1 pF on the source, which shorted it at
 * RF and let the cascode's own gds reach the collector.
-xmsw top pen vfeed vfeed sg13_hv_pmos w=120u l=0.45u ng=24 ; NR enable, 0.41 V across switch and r1 at tt, 0.46 V at slow_hot
-xr1 top x gnd rppd w=8u l=6u b=0 m=1                   ; 200 ohm degeneration
-xmc col pcas x x sg13_lv_pmos w=48u l=0.35u ng=8       ; own well, so no oxide sees VCC when off
+* A wider switch was tried for headroom: its drain capacitance grounds
+* r1 at RF with NR off and raised the disabled tap's conductance.
+xmsw top pen vfeed vfeed sg13_hv_pmos w=120u l=0.45u ng=24 ; NR enable, about 0.35 V across switch and r1
+xr1 top x gnd rppd w=8u l=4.5u b=0 m=1                 ; 150 ohm degeneration
+xmc col pcas x x sg13_lv_pmos w=72u l=0.35u ng=12      ; 21 uA/um, saturated at slow_hot; own well, so no oxide sees VCC when off
 xcpc pcas vfeed cap_cmim w=18u l=18u                     ; 0.5 pF, gate AC ground at the device
 .ends nr_cell

@@ -28,10 +28,10 @@
 .subckt tolnar rfin rfout vcc vdd gnd iref test tck tmode rst_n nr_en
 
 * signal path
-xamp rfin rfout vbb vcas vcol vline vnf pcas pen gnd amplifier
+xamp rfin rfout vbb vcas vcol vline vnf pcas pen n1 n2 gnd amplifier
 
 * bias and detector
-xbias vcc gnd iref nr_en_h vccf vcol vline vnf vbb vcas pcas pen ibd isg isn vsup vbbs bias
+xbias vcc gnd iref nr_en_h vccf vcol vline vnf vbb vcas pcas pen ibd isg isn vsup vbbs n1 n2 bias
 xdet rfout det detref vccf ibd isd gnd detector
 
 * NR enable
