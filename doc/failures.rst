@@ -227,9 +227,15 @@ vbb_loop row reads 1e-8 to 5e-8 at the four corners.
 ``make crossings`` found the disabled NR cell reading 0.27 mS and 75 fF
 at its tap at ff, 2.375 V and 85 C, against 0.1 mS and 46.8 fF. With NR
 off the cascode's gate is grounded, so the HV enable switch's leakage at
-85 C reaches the collector and biases the HBT a little. A pull-down on
-the switch's drain while disabled would hold the collector at ground.
-It is not mended yet and stands in signoff/pending.
+85 C reaches the collector and biases the HBT a little. A weak sink in
+the bias (0.5/10 um HV NMOS, about 10 uA) now holds each cell's nb at
+ground while NR is disabled, so that leakage leaves through rdc and the
+base stays off. The schematic cell then reads 0.066 mS and 37.0 fF there
+(``signoff sim crossings/nr_cell_crossings.toml nr_admittance
+--schematic --corner fast_hot``, note 19's feed). A sink on the switch's
+drain was tried too and changed nothing, because the loss of the
+disabled cell near 22 GHz comes from the cascode's drain junction into
+the feed's source node, not from its channel.
 
 
 16. Test-mode readings
@@ -303,3 +309,33 @@ and 2.625 V at the four corners the replica reads 864.8 to 884.4 uA
 (within 1.2% of 875 uA), and the cells move by at most 0.83% between
 the NR states (``signoff sim signoff/tolnar.toml dc``, schematic bias,
 extracted cells).
+
+
+19. NR feed out of headroom at slow_hot
+---------------------------------------
+
+At slow_hot the NR tap read 0.31 mS in band with NR on (limit 0.1 mS),
+and 0.14 mS at slow_cold. The feed's 48/0.35 um LV cascode carried
+31 uA/um with 0.62 V of overdrive at ss and 85 C, and had 0.46 V across
+it against a saturation voltage of 0.49 V: vnf sat 0.29 V under the bias
+tee, the switch and r1 took 0.46 V, and the collector sat 0.24 V above
+the base because the slow HBT's base current (about 6 uA) crossed rdc.
+The triode cascode's output conductance reached the tap.
+
+Widening the cascode alone, with the same replica, only raised the
+current. With the replica scaled too, a wider cascode helped, but every
+finger adds drain capacitance at the collector, and a 360 um switch
+saved 0.09 V of headroom but raised the disabled tap's loss near 22 GHz
+to 0.12 mS, because its drain capacitance grounds r1 at RF. The feed is
+now a 72/0.35 um cascode (21 uA/um) over 150 ohm, with the replica and
+the ISN copy scaled with it, and the bias supplies 3.7 uA of each NR
+HBT's base current at nb, so the collector sits within 0.1 V of the base
+at every corner. The coupling MIM shrank from 0.29 to 0.18 pF to keep
+the tap's capacitance near C_ek. On the schematic cell the in-band rows
+read 0.066 to 0.094 mS with NR on and 0.052 to 0.087 mS with NR off at
+the four corners and the four crossings (``signoff sim
+crossings/nr_cell_crossings.toml nr_admittance --schematic``), and the
+cascode has 0.66 V at slow_hot against 1.17 V at fast_cold and 2.625 V
+(nr_feed_lv limit 1.32 V). The rows at 80 and 100 GHz at slow_hot stay
+missed, since the HBT itself cannot give them there (see
+``doc/attempts/nr_cell_slow_hot.rst``).
