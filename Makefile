@@ -7,7 +7,7 @@ SIM     := $(BUILD)/sim
 TYPICAL := --corner tt --samples 0
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff calibrate crossings clean gds layout-png rtl datasheet model detector-transfer
+.PHONY: all test pytest density signoff calibrate crossings clean gds layout-png rtl datasheet model detector-transfer
 
 GDS    := $(BUILD)/gds/gain_cell.gds $(BUILD)/gds/nr_cell.gds
 COSIM  := $(BUILD)/rtl/tolnar_seq_cosim.so
@@ -92,6 +92,12 @@ $(GDS) &: layout/core.py
 layout-png: $(GDS)
 	$(PYTHON_EXE) layout/plot.py
 
+# The kit's current densities are checked by the project's own script,
+# because signoff does not check them.
+density: $(GDS)
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
+	$(PYTHON_EXE) layout/density.py
+
 # ------------------------------------------------------------------
 # Sequencer for ngspice's d_cosim
 # ------------------------------------------------------------------
@@ -112,7 +118,7 @@ $(COSIM): rtl/tolnar_seq_cosim.sv rtl/tolnar_seq.sv
 # ------------------------------------------------------------------
 # Tests, as CI runs them
 # ------------------------------------------------------------------
-test: pytest signoff
+test: pytest density signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
