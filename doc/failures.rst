@@ -230,12 +230,12 @@ off the cascode's gate is grounded, so the HV enable switch's leakage at
 85 C reaches the collector and biases the HBT a little. A weak sink in
 the bias (0.5/10 um HV NMOS, about 10 uA) now holds each cell's nb at
 ground while NR is disabled, so that leakage leaves through rdc and the
-base stays off. The schematic cell then reads 0.066 mS and 37.0 fF there
-(``signoff sim crossings/nr_cell_crossings.toml nr_admittance
---schematic --corner fast_hot``, note 19's feed). A sink on the switch's
-drain was tried too and changed nothing, because the loss of the
-disabled cell near 22 GHz comes from the cascode's drain junction into
-the feed's source node, not from its channel.
+base stays off. The extracted cell of note 19 reads 0.071 mS and 38.4 fF
+there (``signoff sim crossings/nr_cell_crossings.toml nr_admittance
+--corner fast_hot``). A sink on the switch's drain was tried on the
+schematic and changed nothing, because the disabled cell's loss near
+22 GHz comes through the cascode's drain junction, r1 and the switch's
+drain capacitance, not through its channel.
 
 
 16. Test-mode readings
@@ -323,19 +323,22 @@ the base because the slow HBT's base current (about 6 uA) crossed rdc.
 The triode cascode's output conductance reached the tap.
 
 Widening the cascode alone, with the same replica, only raised the
-current. With the replica scaled too, a wider cascode helped, but every
-finger adds drain capacitance at the collector, and a 360 um switch
-saved 0.09 V of headroom but raised the disabled tap's loss near 22 GHz
-to 0.12 mS, because its drain capacitance grounds r1 at RF. The feed is
-now a 72/0.35 um cascode (21 uA/um) over 150 ohm, with the replica and
-the ISN copy scaled with it, and the bias supplies 3.7 uA of each NR
-HBT's base current at nb, so the collector sits within 0.1 V of the base
-at every corner. The coupling MIM shrank from 0.29 to 0.18 pF to keep
-the tap's capacitance near C_ek. On the schematic cell the in-band rows
-read 0.066 to 0.094 mS with NR on and 0.052 to 0.087 mS with NR off at
-the four corners and the four crossings (``signoff sim
-crossings/nr_cell_crossings.toml nr_admittance --schematic``), and the
-cascode has 0.66 V at slow_hot against 1.17 V at fast_cold and 2.625 V
-(nr_feed_lv limit 1.32 V). The rows at 80 and 100 GHz at slow_hot stay
-missed, since the HBT itself cannot give them there (see
-``doc/attempts/nr_cell_slow_hot.rst``).
+current. With the replica scaled too, a wider cascode helped, but each
+finger adds drain capacitance at the collector, which raised the tap's
+capacitance over 46.8 fF and cost the 100 GHz row at slow_cold. A
+360 um switch saved 0.09 V of headroom but raised the disabled tap's
+loss near 22 GHz to 0.12 mS, because its drain capacitance grounds r1 at
+RF. The headroom now comes mostly from the collector level. The bias
+supplies 4.6 uA of each NR HBT's base current at nb, so the collector
+sits within about 0.1 V of the base at every corner, and rdc grew from
+39 to 48 kohm, which also lowers the loss it adds in band. The cascode
+is 60/0.35 um (25 uA/um) over 150 ohm, with the replica and the ISN copy
+scaled with it, and the coupling MIM shrank from 0.29 to 0.17 pF to keep
+the tap's capacitance near C_ek.
+
+On the extracted cell the in-band rows now read 0.066 to 0.090 mS with
+NR on and 0.060 to 0.097 mS with NR off at the four corners, and at most
+0.094 mS at the four crossings (``signoff sim
+crossings/nr_cell_crossings.toml nr_admittance`` at each corner). The
+rows at 80 and 100 GHz at slow_hot stay missed, since the HBT itself
+cannot give them there (``doc/attempts/nr_cell_slow_hot.rst``).

@@ -190,7 +190,7 @@ def draw_nr_cell(layout):
     sheet.rect("Metal1", npn[0] + 0.425, 0, npn[0] + 1.425, npn[1] - 1.02)
     sheet.label("Metal1", "base", npn[0] + 0.925, 0.3)
 
-    # cascode frame: 6 um fingers on a 0.73 um pitch, drains on the odd ones
+    # cascode frame: 5 um fingers on a 0.73 um pitch, drains on the odd ones
     fingers = 12
     pitch = 0.73
     cascode = (42.755, 8.1)
@@ -215,23 +215,23 @@ def draw_nr_cell(layout):
     sheet.rect("Metal1", npn[0] + 2.775, npn[1] + 1.02, 50.6, npn[1] + 1.46)
     sheet.via("Metal1", "TopMetal1", 50.6, npn[1] + 1.24)
     sheet.rect("TopMetal1", 50.0, npn[1] + 0.42, column + 1.2, npn[1] + 2.06)
-    sheet.place("cmim", {"w": "11u", "l": "11u"}, column, 0.6)
+    sheet.place("cmim", {"w": "10.75u", "l": "10.75u"}, column, 0.6)
     sheet.label("Metal5", "in", column + 5.5, 0.3)                   # bottom plate, on the bottom edge
 
     # rdc up the left side, nb end onto the big MIM's top plate
-    sheet.place("rhigh", {"w": "0.5u", "l": "12u", "b": 0}, 40.5, 7.3)
-    sheet.via("Metal1", "TopMetal1", 40.75, 19.58)
-    sheet.rect("TopMetal1", 36.5, 18.76, 41.57, 20.4)
+    sheet.place("rhigh", {"w": "0.5u", "l": "15u", "b": 0}, 40.5, 7.3)
+    sheet.via("Metal1", "TopMetal1", 40.75, 22.58)
+    sheet.rect("TopMetal1", 36.5, 21.76, 41.57, 23.40)
 
     # cascode: drains down to the hub, sources up to its own well tie,
     # gate bar under the channel with its contact on the right
-    sheet.place("pmos", {"w": "72u", "l": "0.35u", "ng": fingers}, *cascode)
+    sheet.place("pmos", {"w": "60u", "l": "0.35u", "ng": fingers}, *cascode)
     for finger in range(fingers + 1):
         left = cascode[0] + 0.07 + pitch * finger
         if finger % 2:
             sheet.rect("Metal1", left, hub - 0.2, left + 0.16, cascode[1])     # 0.3 mA, 0.16 um: 0.36 mA
         else:
-            sheet.rect("Metal1", left, cascode[1] + 6.0, left + 0.16, 15.3)   # 0.26 mA, 0.16 um: 0.36 mA
+            sheet.rect("Metal1", left, cascode[1] + 5.0, left + 0.16, 15.3)   # 0.26 mA, 0.16 um: 0.36 mA
     sheet.rect("GatPoly", cascode[0] + 0.34, 7.5, edge + 0.705, cascode[1] - 0.18)
     sheet.rect("GatPoly", edge + 0.305, 7.5, edge + 0.705, 8.7)
     sheet.via("GatPoly", "Metal2", edge + 0.505, 8.45, columns=1, rows=1)

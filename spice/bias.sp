@@ -95,7 +95,7 @@ xcnf1 vnf gnd cap_cmim w=57.7u l=57.7u                      ; 2 x 5 pF, keeps th
 xcnf2 vnf gnd cap_cmim w=57.7u l=57.7u
 xmswr topr gnd vnf vnf sg13_hv_pmos w=8u l=0.45u ng=2        ; switch replica, always on
 xr1r topr xr gnd rppd w=1u l=9.2u b=0 m=1                   ; 2.4 kohm, 16 x r1
-xmcr pcr pcr xr xr sg13_lv_pmos w=4.5u l=0.35u ng=1         ; cascode replica
+xmcr pcr pcr xr xr sg13_lv_pmos w=3.75u l=0.35u ng=1        ; cascode replica
 
 xmninv nrb nr_en_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1   ; enable inverter, also the cells' switch gate
 xmpinv nrb nr_en_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
@@ -106,14 +106,14 @@ xcpcas pcas vnf cap_cmim w=36.5u l=36.5u                    ; 2 pF to vnf
 xrpen nrb pen gnd rppd w=0.5u l=10u b=0 m=1                 ; about 5 kohm, slows the switches' edge
 
 * NR base current share and off level
-* A copy of the replica source's reference gives each NR cell 3.7 uA
+* A copy of the replica source's reference gives each NR cell 4.6 uA
 * at nb, most of its HBT's base current at the slow corners. Disabled,
 * a weak sink holds nb at ground instead, so leakage into the collector
 * cannot bias the HBT when hot.
-xmbc1 sbc1 pr vcol vcol sg13_hv_pmos w=4.5u l=1u ng=1        ; 3.7 uA, 0.83 uA per um as xmpr
+xmbc1 sbc1 pr vcol vcol sg13_hv_pmos w=5.5u l=1u ng=1        ; 4.6 uA, 0.83 uA per um as xmpr
 xmbs1 nb1 nrb sbc1 vcol sg13_hv_pmos w=1u l=0.45u ng=1       ; share on with NR
 xmbd1 nb1 nrb gnd gnd sg13_hv_nmos w=0.5u l=10u ng=1         ; about 10 uA to ground with NR off
-xmbc2 sbc2 pr vcol vcol sg13_hv_pmos w=4.5u l=1u ng=1
+xmbc2 sbc2 pr vcol vcol sg13_hv_pmos w=5.5u l=1u ng=1
 xmbs2 nb2 nrb sbc2 vcol sg13_hv_pmos w=1u l=0.45u ng=1
 xmbd2 nb2 nrb gnd gnd sg13_hv_nmos w=0.5u l=10u ng=1
 
@@ -132,7 +132,7 @@ xrsg isg gnd gnd rppd w=1u l=26.7u b=0 m=1                 ; 7 kohm, 0.35 V at 5
 * ISN is a 1:16 copy of one cell's feed, gated with the cells.
 xmsws tops pen vnf vnf sg13_hv_pmos w=8u l=0.45u ng=2       ; switch copy
 xr1s tops xs gnd rppd w=1u l=9.2u b=0 m=1                   ; 2.4 kohm, 16 x r1
-xmcs isn pcas xs xs sg13_lv_pmos w=4.5u l=0.35u ng=1        ; cascode copy
+xmcs isn pcas xs xs sg13_lv_pmos w=3.75u l=0.35u ng=1       ; cascode copy
 xrsn isn gnd gnd rppd w=1u l=38u b=0 m=1                    ; 10 kohm, 0.5 us with the tester's 50 pF
 
 xrsu1 vcc vsup gnd rppd w=1u l=9.5u b=0 m=1                ; 2.5 kohm, VCC / 2

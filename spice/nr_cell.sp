@@ -4,7 +4,7 @@
 .subckt nr_cell in base nb vfeed pcas pen gnd
 
 * coupling
-xcc col in cap_cmim w=11u l=11u           ; 0.18 pF, top plate on the collector, C_ek about 36 fF drawn
+xcc col in cap_cmim w=10.75u l=10.75u     ; 0.17 pF, top plate on the collector, C_ek about 36 fF drawn
 
 * common-base device
 xq1 col base e gnd npn13G2 Nx=2           ; 1.5 mA
@@ -18,7 +18,7 @@ xrs e gnd gnd rppd w=4u l=0.6u b=0 m=1    ; 56 ohm emitter resistor
 * the slow corners, where the base current is largest. rdc is the only
 * DC path at the collector, so it must stay above about 30 kohm.
 xcb nb gnd cap_cmim w=36.5u l=36.5u       ; 2 pF under Lg
-xrdc col nb gnd rhigh w=0.5u l=12u b=0 m=1 ; 39 kohm
+xrdc col nb gnd rhigh w=0.5u l=15u b=0 m=1 ; 48 kohm
 
 * ============================================================
 * collector feed
@@ -33,6 +33,6 @@ xrdc col nb gnd rhigh w=0.5u l=12u b=0 m=1 ; 39 kohm
 * r1 at RF with NR off and raised the disabled tap's conductance.
 xmsw top pen vfeed vfeed sg13_hv_pmos w=120u l=0.45u ng=24 ; NR enable, about 0.35 V across switch and r1
 xr1 top x gnd rppd w=8u l=4.5u b=0 m=1                 ; 150 ohm degeneration
-xmc col pcas x x sg13_lv_pmos w=72u l=0.35u ng=12      ; 21 uA/um, saturated at slow_hot; own well, so no oxide sees VCC when off
+xmc col pcas x x sg13_lv_pmos w=60u l=0.35u ng=12      ; 26 uA/um, saturated at slow_hot; own well, so no oxide sees VCC when off
 xcpc pcas vfeed cap_cmim w=18u l=18u                     ; 0.5 pF, gate AC ground at the device
 .ends nr_cell

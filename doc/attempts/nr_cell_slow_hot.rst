@@ -100,3 +100,14 @@ resistor acts like a larger Lg. Both rows at 80 and 100 GHz at slow_hot
 are therefore out of reach for this HBT at this corner, and they stay
 pending with their best figures: 0.89 mS at 80 GHz and 0.39 mS at
 100 GHz on the schematic with the drawn feed.
+
+5. The cell as drawn
+--------------------
+
+The cell was then drawn with a narrower cascode (60/0.35 um), a
+0.17 pF coupling MIM, rdc of 48 kohm and a 4.6 uA base-current share at
+nb, which keep its tap capacitance and its disabled loss inside their
+rows (``doc/failures.rst``, note 19). On the extracted cell it reads
+1.62 and 2.34 mS at tt, 1.58 and 2.03 mS at slow_cold, 1.80 and
+3.08 mS at fast_cold, and 1.12 and 0.64 mS at slow_hot (``signoff run
+signoff/nr_cell.toml``), which are the best figures of the two rows.
