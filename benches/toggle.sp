@@ -22,9 +22,9 @@ rload load 0 50
 
 .control
 let vdd_final = @vvdd[dc]
-let t_on = 3e-6
-let t_off = 6e-6
-let t_end = 9e-6
+let t_on = 4e-6
+let t_off = 8e-6
+let t_end = 12e-6
 let t_on_edge = t_on + 2e-9
 let t_off_edge = t_off + 2e-9
 alter @vnren[pwl] = [ 0 0 $&t_on 0 $&t_on_edge $&vdd_final $&t_off $&vdd_final $&t_off_edge 0 ]
