@@ -97,25 +97,68 @@ xmswr topr gnd vnf vnf sg13_hv_pmos w=8u l=0.45u ng=2        ; switch replica, a
 xr1r topr xr gnd rppd w=1u l=9.2u b=0 m=1                   ; 2.4 kohm, 16 x r1
 xmcr pcr pcr xr xr sg13_lv_pmos w=4.5u l=0.35u ng=1         ; cascode replica
 
-xmninv nrb nr_en_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1   ; enable inverter, also the cells' switch gate
+* enable inverter
+xmninv nrb nr_en_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 xmpinv nrb nr_en_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
-xmpass pcas nr_en_h pcr gnd sg13_hv_nmos w=4u l=0.45u ng=1  ; passes pcr when enabled
-xmpassp pcas nrb pcr vcc sg13_hv_pmos w=4u l=0.45u ng=1
-xmoff pcas nrb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1       ; grounds pcas when disabled, so the cascodes' source falls with the collector
+
+* switches' gate ramps
+* The feeds' 3.2 mA must never step, because the collector line's kick
+* through the bias tee adds to the CB devices' Vce. Enabled, a 2.5 uA
+* sink lowers pen at about 1.2 V/us, so the switches conduct from about
+* 0.6 us, once nb has charged. Disabled, pen rises through 68 kohm and
+* the feeds are cut off within about 0.3 us, inside the test mode's
+* open period.
+xmpenu spu nr_en_h vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1
+xrpenu spu pen gnd rhigh w=0.5u l=21u b=0 m=1               ; 68 kohm
+xmpend pen nr_en_h spd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+xmpends spd iref gnd gnd sg13_hv_nmos w=1u l=2u ng=1        ; 2.5 uA
+xcpen pen gnd cap_cmim w=36.5u l=36.5u                      ; 2 pF
+
+* feed cascode gate, from pen
+* pcas is released and grounded while pen crosses about 1.2 V, where the
+* switches alone carry most of the feeds' current. With pcas at its level
+* while the switches cut off, the cascodes' source would sit a Vth above
+* it while the drain falls, and the ISN copy's drain falls with its
+* current. Disabled, a second pull-down lowers the threshold, because
+* the cascodes then hold the switches in triode and their current falls
+* earlier in pen. pcas moves through 10 kohm, because a faster edge
+* dumped the cascodes' source charge on the collector at fast_cold.
+xmnp1 pon pen gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+xmpp1 pon pen vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
+xmnpd pon pen spon gnd sg13_hv_nmos w=4u l=0.45u ng=1
+xmnpds spon nrb gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1
+xmnp2 poff pon gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+xmpp2 poff pon vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
+xmpass pcs pon pcr gnd sg13_hv_nmos w=4u l=0.45u ng=1      ; passes pcr when enabled
+xmpassp pcs poff pcr vcc sg13_hv_pmos w=4u l=0.45u ng=1
+xrpcs pcs pcas gnd rppd w=1u l=38u b=0 m=1                  ; 10 kohm, pcas moves in about 35 ns
+xmoff pcs poff gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1      ; grounds pcas when disabled, so the cascodes' source falls with the collector
 xcpcas pcas vnf cap_cmim w=36.5u l=36.5u                    ; 2 pF to vnf
-xrpen nrb pen gnd rppd w=0.5u l=10u b=0 m=1                 ; about 5 kohm, slows the switches' edge
+
+* delayed disable of the base share
+* hold is pulled up at once on enable and decays through 255 kohm on
+* 2 pF on disable, so nrd follows nr_en_h low about 0.4 us late, after
+* the feeds have cut off. Resistors set both this delay and pen's rise,
+* so the order holds at every corner and without IREF.
+xmhu hold nrb vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1
+xmhs hold nrb shd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+xrhd shd gnd gnd rhigh w=0.5u l=78u b=0 m=1                  ; 255 kohm
+xchold hold gnd cap_cmim w=36.5u l=36.5u                     ; 2 pF
+xmnd nrd hold gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+xmpd nrd hold vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
 
 * NR base current share and off level
 * A copy of the replica source's reference gives each NR cell 3.7 uA
 * at nb, most of its HBT's base current at the slow corners. Disabled,
 * a weak sink holds nb at ground instead, so leakage into the collector
-* cannot bias the HBT when hot.
+* cannot bias the HBT when hot. Both follow the delayed disable, so the
+* HBTs still conduct while the feeds cut off.
 xmbc1 sbc1 pr vcol vcol sg13_hv_pmos w=4.5u l=1u ng=1        ; 3.7 uA, 0.83 uA per um as xmpr
-xmbs1 nb1 nrb sbc1 vcol sg13_hv_pmos w=1u l=0.45u ng=1       ; share on with NR
-xmbd1 nb1 nrb gnd gnd sg13_hv_nmos w=0.5u l=10u ng=1         ; about 10 uA to ground with NR off
+xmbs1 nb1 nrd sbc1 vcol sg13_hv_pmos w=1u l=0.45u ng=1       ; share on with NR
+xmbd1 nb1 nrd gnd gnd sg13_hv_nmos w=0.5u l=10u ng=1         ; about 10 uA to ground with NR off
 xmbc2 sbc2 pr vcol vcol sg13_hv_pmos w=4.5u l=1u ng=1
-xmbs2 nb2 nrb sbc2 vcol sg13_hv_pmos w=1u l=0.45u ng=1
-xmbd2 nb2 nrb gnd gnd sg13_hv_nmos w=0.5u l=10u ng=1
+xmbs2 nb2 nrd sbc2 vcol sg13_hv_pmos w=1u l=0.45u ng=1
+xmbd2 nb2 nrd gnd gnd sg13_hv_nmos w=0.5u l=10u ng=1
 
 * ============================================================
 * detector current and sense outputs
