@@ -303,3 +303,63 @@ and 2.625 V at the four corners the replica reads 864.8 to 884.4 uA
 (within 1.2% of 875 uA), and the cells move by at most 0.83% between
 the NR states (``signoff sim signoff/tolnar.toml dc``, schematic bias,
 extracted cells).
+
+19. NR enable edges
+-------------------
+
+Enabling NR in mission mode drove the NR HBT's collector toward vnf.
+The switches' gate fell through 5 kohm in about 3 ns, while pcas took 15
+to 20 ns to charge and the HBT's base tens of ns through rdc, so the
+feed current arrived before the HBT could take it. With NR_EN toggled
+off, on and off at 2.625 V the NR HBT read 2.44 V of Vce at tt and
+2.45 V at fast_cold, the feed cascode's gate-source 1.90 and 1.84 V, and
+VBB moved by 22 mV. Disabling stopped the feeds' 3.2 mA in a few ns, and
+the bias tee's inductor kicked the collector line up by about 0.17 V,
+which put G4's CB device at 1.52 V.
+
+The feed current now ramps both ways, and pcas and nb move at fixed
+points of the ramp:
+
+- Enabled, the nb share starts at once and an IREF-derived 2.5 uA sink
+  lowers pen at about 1.2 V/us, so the switches conduct from about
+  0.6 us, when nb has charged, and reach the full current near 1.3 us.
+- Disabled, pen rises through 68 kohm and the feeds are cut off within
+  0.21 to 0.34 us. The nb share moves to its sink about 0.4 us after the
+  edge, through a 255 kohm and 2 pF delay, so the HBTs conduct until
+  the feeds are off.
+- pcas is released and grounded, through 10 kohm, where pen crosses
+  about 1.2 V and the switches alone carry most of the current. In
+  trials of the toggle bench at tt, pcas released at the enable edge
+  and grounded after the switches had cut off put the ISN copy's
+  cascode at 1.78 V, because its drain sits on 10 kohm and falls with
+  its current, and the cells' cascodes at 1.34 V. Disabled, a second
+  pull-down lowers pen's threshold, because the cascodes then hold the
+  switches in triode and the current falls earlier in pen.
+
+The delay and pen's rise are set by resistors, so NR_EN low grounds
+pcas and nb also without IREF. The steady levels of pcas, pen and nb are
+those of before in both states.
+
+The toggle bench now runs the sequence. The table gives the largest
+HBT Vce, the largest voltage across the thin-oxide feed devices, VBB's
+largest movement and the time until NR settles after the enable edge,
+from ``signoff sim signoff/tolnar.toml toggle --schematic`` (the first
+two rows on the bias before the fix).
+
+.. table:: NR_EN toggled in mission mode, 2.625 V (schematic)
+
+   ====== ========= =========== ======== ========= ==========
+   Bias   Corner    Largest Vce Feed MOS VBB moved NR settled
+   ====== ========= =========== ======== ========= ==========
+   before tt        2.443 V     1.898 V  21.6 mV   0.11 us
+   before fast_cold 2.449 V     1.835 V  22.2 mV   0.09 us
+   after  tt        1.393 V     1.127 V  3.5 mV    2.30 us
+   after  slow_hot  1.432 V     1.045 V  1.7 mV    2.61 us
+   after  slow_cold 1.441 V     1.103 V  2.8 mV    2.32 us
+   after  fast_cold 1.401 V     1.239 V  4.7 mV    2.01 us
+   ====== ========= =========== ======== ========= ==========
+
+After the fix the largest Vce is the CB devices' steady level, and the
+NR HBTs read 0.97 to 1.27 V. NR settles within 1% of its enabled
+current 0.21 to 0.34 us after the disable edge. VBB moves most about
+0.1 us after the disable edge, while pcas falls.
