@@ -13,7 +13,7 @@ rload load 0 50
 + v(xdut.xamp.c1) v(xdut.xamp.c2) v(xdut.xamp.c5) v(xdut.xamp.c6)
 + v(xdut.xamp.xg1.mid) v(xdut.xamp.xg2.mid) v(xdut.xamp.xg3.mid) v(xdut.xamp.xg4.mid)
 + v(xdut.xamp.xnr1.col) v(xdut.xamp.xnr2.col) v(xdut.xamp.xnr1.e) v(xdut.xamp.xnr2.e)
-+ v(xdut.xamp.xnr1.x) v(xdut.xamp.xnr2.x) v(xdut.pcas) v(xdut.pen) v(xdut.n1) v(xdut.n2)
++ v(xdut.xamp.xnr1.x) v(xdut.xamp.xnr2.x) v(xdut.pcas)
 + v(xdut.xbias.rc) v(xdut.xbias.rep) v(xdut.xbias.vbbi) v(xdut.xbias.vcd)
 + v(xdut.xbias.vcf) v(xdut.xbias.vcfs) v(xdut.xbias.pcr) v(xdut.xbias.xr)
 + v(xdut.xbias.xs) v(xdut.isn)
