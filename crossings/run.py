@@ -15,7 +15,7 @@ CORNERS = ROOT / "crossings" / "corners.toml"
 
 # configuration, benches (None: every bench of the block's own configuration)
 PLAN = [
-    ("crossings/tolnar_crossings.toml",    ["sparam", "dc", "ripple", "vbb_step", "startup", "detector", "power", "testmode"]),
+    ("crossings/tolnar_crossings.toml",    ["sparam", "dc", "ripple", "vbb_step", "startup", "toggle", "detector", "power", "testmode"]),
     ("crossings/gain_cell_crossings.toml", None),
     ("crossings/nr_cell_crossings.toml",   None),
 ]

@@ -113,7 +113,20 @@ with the runs of ``signoff run signoff/tolnar.toml`` that cover them.
                  vcol when NR is on, so the cells' current        reference held at its Vsd by a cascode, and a cascoded    on and off (own rows replica_current, within 2% of
                  follows the NR state, and ISG's copy cannot see  NMOS sink. ISG's copy has a cascode on the VBB copy, so   875 uA, and cell_current_nr, under 2%); ripple
                  it                                               its drain follows the replica's                           bench (supply_ripple)
+   F8   major    The drawn cells' DC paths exceed the kit's       Every DC path of both cells sized from its largest        make density (layout/density.py, an own check
+                 current densities (the gain cell's collector     current at 2.625 V over the corners, with margin for the  that signoff does not make) on both GDS files in
+                 port on 2 um of Metal1, the NR collector hub on  mismatch samples (gain cell 6.0 mA, NR cell 1.8 mA), the  CI, 44 paths, with a planted narrow NR hub caught
+                 0.4 um), and nothing checks them                 figures beside each strap in layout/core.py               (signoff/nr_cell.toml); gain_y21 and the NR rows
+   F11  major    Enabling NR in mission mode takes the NR HBT's   The feed current ramps both ways: pen falls on a 2.5 uA   toggle bench (NR_EN off, on and off at 2.625 V)
+                 Vce to 2.4 V and the feed cascode's Vgs to 1.9   sink and rises through 68 kohm, pcas moves where pen      at every corner: own rows toggle_vce (1.5 V),
+                 V, because the feed current arrives before the   crosses about 1.2 V, and nb's base-current share, which   toggle_feed_lv (1.32 V) and toggle_settle (3 us)
+                 HBT's base has charged                           pre-charges the base, moves to its sink 0.4 us late
    ==== ======== ================================================ ========================================================= =================================================
+
+The NR cell's own in-band rows at the slow corners and its disabled loss at the hot
+crossing were found by its sign-off and by the crossings rather than by a review. The
+nr_admittance bench covers both at every corner, and the crossings record at the
+crossing corners (``doc/failures.rst``, notes 15 and 19).
 
 The other findings of that review are not built yet. Each stands in
 ``signoff/pending`` under a key of its own, as listed below.
@@ -123,11 +136,9 @@ The other findings of that review are not built yet. Each stands in
    ==== ======== ================================================================================================
    ID   Severity Failing case
    ==== ======== ================================================================================================
-   F8   major    The drawn cells' DC paths exceed the kit's current densities, and nothing checks them
    F9   major    With NR on, the NR cells' collector noise costs 2 dB of noise figure in band, and the low-noise
                  mode (NR off) has no rows of its own
    F10  major    With IREF at 0 the bias has no defined state, and the dividers stay on
-   F11  major    Enabling NR in mission mode takes the NR HBT's Vce to 2.37 V and the feed cascode's Vgs to -2.12 V
    F12  major    Switching every current off leaves no defined voltage split across the HBTs
    F13  major    NR_EN high with IREF absent puts 2 to 2.6 V on the thin-oxide feed devices
    ==== ======== ================================================================================================

@@ -382,24 +382,27 @@ those of before in both states.
 
 The toggle bench now runs the sequence. The table gives the largest
 HBT Vce, the largest voltage across the thin-oxide feed devices, VBB's
-largest movement and the time until NR settles after the enable edge,
-from ``signoff sim signoff/tolnar.toml toggle --schematic`` (the first
-two rows on the bias before the fix).
+largest movement and the time until NR settles after the enable edge.
+The rows before the fix come from ``signoff sim signoff/tolnar.toml
+toggle --schematic`` on the bias and the 72 um cascode of commit
+d5c016e, and the rows after it from the same bench on the extracted
+cells of the drawn 60 um cascode (``signoff sim signoff/tolnar.toml
+toggle`` at each corner).
 
-.. table:: NR_EN toggled in mission mode, 2.625 V (schematic)
+.. table:: NR_EN toggled in mission mode, 2.625 V
 
-   ====== ========= =========== ======== ========= ==========
-   Bias   Corner    Largest Vce Feed MOS VBB moved NR settled
-   ====== ========= =========== ======== ========= ==========
-   before tt        2.443 V     1.898 V  21.6 mV   0.11 us
-   before fast_cold 2.449 V     1.835 V  22.2 mV   0.09 us
-   after  tt        1.393 V     1.127 V  3.5 mV    2.30 us
-   after  slow_hot  1.432 V     1.045 V  1.7 mV    2.61 us
-   after  slow_cold 1.441 V     1.103 V  2.8 mV    2.32 us
-   after  fast_cold 1.401 V     1.239 V  4.7 mV    2.01 us
-   ====== ========= =========== ======== ========= ==========
+   ====== ========= ========== =========== ======== ========= ==========
+   Bias   Corner    Netlist    Largest Vce Feed MOS VBB moved NR settled
+   ====== ========= ========== =========== ======== ========= ==========
+   before tt        schematic  2.443 V     1.898 V  21.6 mV   0.11 us
+   before fast_cold schematic  2.449 V     1.835 V  22.2 mV   0.09 us
+   after  tt        extracted  1.393 V     1.194 V  3.6 mV    2.18 us
+   after  slow_hot  extracted  1.433 V     1.106 V  1.6 mV    2.49 us
+   after  slow_cold extracted  1.441 V     1.197 V  2.8 mV    2.22 us
+   after  fast_cold extracted  1.405 V     1.272 V  4.9 mV    1.89 us
+   ====== ========= ========== =========== ======== ========= ==========
 
 After the fix the largest Vce is the CB devices' steady level, and the
-NR HBTs read 0.97 to 1.27 V. NR settles within 1% of its enabled
-current 0.21 to 0.34 us after the disable edge. VBB moves most about
+NR HBTs read 0.91 to 1.26 V. NR settles within 1% of its enabled
+current 0.20 to 0.32 us after the disable edge. VBB moves most about
 0.1 us after the disable edge, while pcas falls.
