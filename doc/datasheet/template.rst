@@ -22,10 +22,13 @@ frequency, cancels part of that loss and extends the -3 dB bandwidth. The
 collector line carries matching capacitors at the same positions, so both
 lines keep equal delay.
 
-Each NR cell has its own collector feed, a 48/0.35 um LV PMOS cascode over
-200 ohm with an HV enable switch behind the resistor. The feed hangs from
-the collector line's DC through an RC filter, and no coil touches the
-collector. A mirror from IREF biases the whole IP. An emitter-follower
+Each NR cell has its own collector feed, a 60/0.35 um LV PMOS cascode over
+150 ohm with an HV enable switch behind the resistor, and the bias supplies
+part of the NR HBT's base current, which keeps its collector near its base
+level at the slow corners. The feed hangs from the collector line's DC
+through an RC filter, and no coil touches the collector. When NR_EN changes,
+the feed current ramps over about 1 us, so that no HBT or thin-oxide device
+is overstressed through the change. A mirror from IREF biases the whole IP. An emitter-follower
 square-law detector reads the output level, and an 8:1 MOS mux brings the
 detector and the bias nodes to the TEST pin. The line inductors and the NR
 cells' base inductors are lumped models with a Q of 10 at 20 GHz, placed
@@ -218,7 +221,10 @@ PCells, and ``make gds`` writes them into ``build/gds/``. The line inductors
 and the base inductors stay outside the cells as models, so each cell's RF
 ports sit on its edge where the coils land. The gain cell's CB device is
 placed directly above its CE device, so the cascode's mid node is one short
-strap.
+strap. Every DC path of both cells is sized from its largest current over
+the corners by the kit's maximum current densities (SG13G2 process
+specification, section 2.15), and ``make density`` checks the listed paths
+on the GDS. signoff does not check current density.
 
 ${layout}
 .. figure:: img/gain_cell_layout.png

@@ -33,9 +33,15 @@ model's Touchstone files.
  NR_EN, tolnar_seq's nr_en --> mux2 (by TMODE) --> level_shift --> NR feed switches and pcas
 ```
 
-Each NR cell carries its own collector feed: a 48/0.35 um LV PMOS cascode
-over 200 ohm, with an HV enable switch behind the resistor, hung from the
+Each NR cell carries its own collector feed: a 60/0.35 um LV PMOS cascode
+over 150 ohm, with an HV enable switch behind the resistor, hung from the
 collector line's DC through an RC filter. No coil touches the collector.
+The bias supplies 4.6 uA of each NR HBT's base current at its base's
+decoupled end, which keeps the collector near the base level, so the
+cascode stays saturated at 2.375 V and 85 C. With NR disabled that end is
+held at ground. When NR_EN changes, the switches' gate ramps, so the feed
+current starts only after the HBT's base has charged and stops before the
+base is released.
 The line inductors and Lg stay outside the drawn cells as models.
 
 ## 2. Ports
