@@ -194,4 +194,13 @@ xwsn snr gnd cparasitic c=5f
 xwvc vcas gnd cparasitic c=5f
 xwpc pcas gnd cparasitic c=10f
 xwvs vbbs gnd cparasitic c=5f
+xwnrb nrb gnd cparasitic c=5f
+xwpen pen gnd cparasitic c=20f
+xwpon pon gnd cparasitic c=3f
+xwpoff poff gnd cparasitic c=3f
+xwpcs pcs gnd cparasitic c=3f
+xwhold hold gnd cparasitic c=3f
+xwnrd nrd gnd cparasitic c=5f
+xwnb1 nb1 gnd cparasitic c=10f
+xwnb2 nb2 gnd cparasitic c=10f
 .ends bias
