@@ -123,10 +123,11 @@ with the runs of ``signoff run signoff/tolnar.toml`` that cover them.
                  HBT's base has charged                           pre-charges the base, moves to its sink 0.4 us late
    ==== ======== ================================================ ========================================================= =================================================
 
-The NR cell's own in-band rows at the slow corners and its disabled loss at the hot
-crossing were found by its sign-off and by the crossings rather than by a review. The
-nr_admittance bench covers both at every corner, and the crossings record at the
-crossing corners (``doc/failures.rst``, notes 15 and 19).
+The NR cell's own in-band rows at the slow corners and its disabled loss
+at the hot crossing were found by its sign-off and by the crossings
+rather than by a review. The nr_admittance bench covers both at every
+corner, and the crossings record at the crossing corners
+(``doc/failures.rst``, notes 15 and 19).
 
 The other findings of that review are not built yet. Each stands in
 ``signoff/pending`` under a key of its own, as listed below.

@@ -158,9 +158,11 @@ NR cell rows in signoff/pending.
 ---------------------
 
 The locked row asks for 6% more -3 dB bandwidth with NR on than off. On
-the extracted cells at typical the bandwidth bench reads 95.0 and
+the extracted cells at typical the bandwidth bench read 95.0 and
 92.1 GHz, +3.1% (95.3 and 92.2 GHz before the bias repairs of note 18
-raised the cells' current). The edge sits on the lines' cut-off cliff, where S21
+raised the cells' current). With the NR feed redrawn (note 19) it reads
+95.1 and 93.0 GHz, +2.2%: the NR-off edge rose by 0.9 GHz and the NR-on
+edge by 0.1 GHz. The edge sits on the lines' cut-off cliff, where S21
 falls 0.3 dB per GHz: NR lifts the plateau below it but cannot move it
 (design review, finding F6). Three attempts were run again on
 2026-12-23 at typical and are recorded under ``doc/attempts/``: NR

@@ -64,52 +64,55 @@ The ports are listed below.
 
 Every figure below was made by `.ci/run` (`make test`: `signoff run` on
 `signoff/tolnar.toml`, `signoff/gain_cell.toml` and
-`signoff/nr_cell.toml`) on a fresh clone on 2026-12-23. The gain and NR
-cells are the extracted netlists of their drawn layouts (capacitance
-only); the bias, detector, test mux, level shifters and the line
-inductors are simulated from their schematics and models, and the
-sequencer from its RTL. The corners are tt (2.5 V, 27 C), slow_hot (ss,
-2.375 V, 85 C), slow_cold (ss, 2.375 V, -20 C) and fast_cold (ff,
-2.625 V, -20 C). The vce rows run at 2.625 V, and the replica rows at
-2.375 and 2.625 V, at every corner. Mismatch rows use fixed seeds at
-typical. `doc/datasheet.rst` gives every row with its minimum, typical
-and maximum.
+`signoff/nr_cell.toml`) on a fresh clone of commit 87ba316 on
+2026-12-23. The gain and NR cells are the extracted netlists of their
+drawn layouts (capacitance only); the bias, detector, test mux, level
+shifters and the line inductors are simulated from their schematics and
+models, and the sequencer from its RTL. The corners are tt (2.5 V,
+27 C), slow_hot (ss, 2.375 V, 85 C), slow_cold (ss, 2.375 V, -20 C) and
+fast_cold (ff, 2.625 V, -20 C). The vce and toggle rows run at 2.625 V,
+and the replica rows at 2.375 and 2.625 V, at every corner. Mismatch
+rows use fixed seeds at typical. `doc/datasheet.rst` gives every row
+with its minimum, typical and maximum.
 
 The table gives the whole IP's rows.
 
 | Row | Limit | Typical | Worst | Worst at |
 |---|---|---|---|---|
-| S21, 1 to 22 GHz | at least 8 dB | 14.43 dB | 11.27 dB | slow_hot |
-| S11, 1 to 15 GHz | at most -7 dB | -13.17 dB | -11.59 dB | fast_cold |
-| S22, 1 to 15 GHz | at most -7 dB | -23.71 dB | -14.87 dB | slow_hot |
-| Rollett k, 0.1 to 60 GHz | above 1 | 3.90 | 3.16 | fast_cold |
-| \|Delta\|, 0.1 to 60 GHz | below 1 | 0.25 | 0.34 | fast_cold |
-| VCC ripple at RFOUT, 1 MHz to 1 GHz | at most -20 dB | -42.4 dB | -36.9 dB | fast_cold |
+| S21, 1 to 22 GHz | at least 8 dB | 14.49 dB | 11.79 dB | slow_hot |
+| S11, 1 to 15 GHz | at most -7 dB | -13.15 dB | -11.61 dB | fast_cold |
+| S22, 1 to 15 GHz | at most -7 dB | -23.49 dB | -14.89 dB | slow_hot |
+| Rollett k, 0.1 to 60 GHz | above 1 | 4.17 | 4.17 | tt |
+| \|Delta\|, 0.1 to 60 GHz | below 1 | 0.26 | 0.39 | fast_cold |
+| VCC ripple at RFOUT, 1 MHz to 1 GHz | at most -20 dB | -48.1 dB | -45.9 dB | fast_cold |
 | Largest HBT Vce, 2.625 V | at most 1.5 V | 1.368 V | 1.421 V | slow_cold |
 | Largest HBT Vce, 20 mismatch samples | at most 1.5 V | | 1.394 V | tt |
-| NR bandwidth gain (typical only) | at least 6% | 3.1% (missed, recorded out of reach) | | |
-| Detector prediction of S21 at 10 GHz | within 1.5 dB | 0.02 dB (calibrated here) | 0.77 dB | slow_hot |
-| Detector prediction, 8 mismatch samples | within 1.5 dB | | 0.16 dB | tt |
-| Detector time constant | under 20 ns | 4.09 ns | 5.64 ns | slow_hot |
-| Power at 2.5 V (typical only) | at most 70 mW | 50.2 mW | | |
-| Model against the extracted S21, 1 to 22 GHz | within 1 dB | 0.08 dB | 0.09 dB | fast_cold |
-| Tone gain, 2, 10 and 20 GHz, whole IP | at least 8 dB | 14.41 dB | 11.22 dB | slow_hot |
-| Kick residue 3 to 4 ns after 20 ps | at most -30 dB | -65.5 dB | -63.0 dB | slow_cold |
-| S21 with 20 mismatch samples | at least 8 dB | | 13.64 dB | tt |
-| VBB loop decay after a 10 uA step | at most 0.1 | 3e-8 | 5e-8 | fast_cold |
+| NR bandwidth gain (typical only) | at least 6% | 2.2% (missed, recorded out of reach) | | |
+| Detector prediction of S21 at 10 GHz | within 1.5 dB | 0.02 dB (calibrated here) | 0.78 dB | slow_hot |
+| Detector prediction, 8 mismatch samples | within 1.5 dB | | 0.12 dB | tt |
+| Detector time constant | under 20 ns | 4.12 ns | 5.71 ns | slow_hot |
+| Power at 2.5 V (typical only) | at most 70 mW | 50.3 mW | | |
+| Model against the extracted S21, 1 to 22 GHz | within 1 dB | 0.07 dB | 0.10 dB | slow_hot |
+| Tone gain, 2, 10 and 20 GHz, whole IP | at least 8 dB | 14.46 dB | 11.76 dB | slow_hot |
+| Kick residue 3 to 4 ns after 20 ps | at most -30 dB | -66.5 dB | -62.7 dB | fast_cold |
+| S21 with 20 mismatch samples | at least 8 dB | | 13.48 dB | tt |
+| VBB loop decay after a 10 uA step | at most 0.1 | 4e-8 | 5e-8 | fast_cold |
 | Test-mode steps read outside their window | 0 | 0 | 0 | every corner |
 | Test-mode steps checked, NR both ways | at least 6 | 8 | 8 | every corner |
 | Sequencer testbench failures, unknowns after reset | 0 | 0, 0 | | |
 | Sequencer setup and hold slack, slow and fast | at least 0 ns | | 148.69 ns, 0.17 ns | |
 | Sequencer violations after routing | 0 | 0 | | |
-| VBB loop phase margin (own row) | at least 45 degrees | 83.1 degrees | 81.0 degrees | fast_cold |
-| Replica current against 875 uA, NR on and off (own row) | within 2% | 0.52% | 1.16% | slow_hot, 2.375 V |
-| Gain-cell current change between NR states (own row) | under 2% | 0.60% | 0.83% | slow_cold, 2.375 V |
-| NR-on -3 dB edge, typical only (own row) | at least 94 GHz | 95.0 GHz | | |
-| NR start-up from a 1 us supply ramp (own row) | at most 3 us | 1.35 us | 1.64 us | slow_cold |
-| NR feed thin-oxide voltage, 2.625 V (own row) | at most 1.32 V | 0.92 V | 0.99 V | slow_hot |
-| Noise figure at 10 GHz (stretch) | at most 6 dB | 6.55 dB | 6.80 dB | slow_cold |
-| Gain ripple, 1 to 22 GHz (stretch) | at most 1 dB | 0.16 dB | 1.81 dB | slow_hot |
+| VBB loop phase margin (own row) | at least 45 degrees | 82.5 degrees | 80.4 degrees | fast_cold |
+| Replica current against 875 uA, NR on and off (own row) | within 2% | 0.52% | 1.23% | slow_hot, 2.375 V |
+| Gain-cell current change between NR states (own row) | under 2% | 0.62% | 0.94% | slow_cold, 2.375 V |
+| NR-on -3 dB edge, typical only (own row) | at least 94 GHz | 95.1 GHz | | |
+| NR start-up from a 1 us supply ramp (own row) | at most 3 us | 1.27 us | 1.47 us | slow_cold |
+| NR feed thin-oxide voltage, 2.625 V (own row) | at most 1.32 V | 1.10 V | 1.22 V | fast_cold |
+| Largest HBT Vce through NR_EN toggles, 2.625 V (own row) | at most 1.5 V | 1.393 V | 1.441 V | slow_cold |
+| NR feed thin-oxide voltage through NR_EN toggles, 2.625 V (own row) | at most 1.32 V | 1.19 V | 1.27 V | fast_cold |
+| NR settling after NR_EN rises, 2.625 V (own row) | at most 3 us | 2.20 us | 2.51 us | slow_hot |
+| Noise figure at 10 GHz (stretch) | at most 6 dB | 6.31 dB | 6.62 dB | slow_cold |
+| Gain ripple, 1 to 22 GHz (stretch) | at most 1 dB | 0.15 dB | 1.64 dB | slow_hot |
 
 The stretch rows are missed and gate nothing. The noise figure is an
 estimate from .noise. The NR bandwidth row is printed unmet and is
@@ -119,8 +122,10 @@ stand in `signoff/pending` with their reasons, and `doc/failures.rst`
 records the attempts on them. The three planted faults of
 `signoff/tolnar.toml` (a base termination to ground, caught by s21;
 G4's collector on G1's node, caught by model_s21; a dwell one period
-short, caught by logic_bench) are caught, and the layout fault of
-`signoff/gain_cell.toml` is caught by LVS.
+short, caught by logic_bench) are caught. The layout fault of
+`signoff/gain_cell.toml` (a Via1 row left out) is caught by LVS, and
+that of `signoff/nr_cell.toml` (the NR collector hub narrowed beside its
+riser) by `make density`.
 
 The VBB loop's phase margin comes from `benches/vbb_loop.sp`, which
 breaks the loop at the replica's collector with a series probe (vloop,
@@ -131,22 +136,47 @@ prints the replica's collector current, its source's Vsd and each gain
 cell's collector current in both NR states.
 
 The drawn cells' own rows are given next. The gain cell signs off. The NR
-cell's tap misses at the slow corners, where the HBT's NR falls and the
-feed's cascode nears triode.
+cell meets its in-band and capacitance rows at every corner, and misses
+its 80 and 100 GHz rows at slow_hot only, where the HBT itself cannot
+give them (three attempts in `doc/attempts/nr_cell_slow_hot.rst`).
 
 | Row | Limit | Typical | Worst | Worst at |
 |---|---|---|---|---|
 | Gain cell \|y21\| at 22 GHz | at least 32.4 mS | 61.8 mS | 52.7 mS | slow_hot |
-| NR tap Re(Y), 1 to 22 GHz, NR on | at most 0.1 mS | 0.099 mS | 0.31 mS | slow_hot |
-| NR tap Re(Y), 1 to 22 GHz, NR off | at most 0.1 mS | 0.098 mS | 0.123 mS | slow_hot |
-| NR tap -Re(Y) at 80 GHz | at least 1.3 mS | 1.88 mS | 0.62 mS | slow_hot |
-| NR tap -Re(Y) at 100 GHz | at least 2.0 mS | 2.86 mS | 0.19 mS | slow_hot |
-| NR tap C, 1 to 60 GHz, NR on | 25.2 to 46.8 fF | 34.4 to 42.1 fF | 59.3 fF | slow_hot |
-| NR tap C, 1 to 60 GHz, NR off | 25.2 to 46.8 fF | 38.5 to 39.1 fF | 42.5 fF | slow_hot |
+| NR tap Re(Y), 1 to 22 GHz, NR on | at most 0.1 mS | 0.067 mS | 0.090 mS | slow_hot |
+| NR tap Re(Y), 1 to 22 GHz, NR off | at most 0.1 mS | 0.075 mS | 0.098 mS | slow_hot |
+| NR tap -Re(Y) at 80 GHz | at least 1.3 mS | 1.63 mS | 1.13 mS | slow_hot |
+| NR tap -Re(Y) at 100 GHz | at least 2.0 mS | 2.34 mS | 0.64 mS | slow_hot |
+| NR tap C, 1 to 60 GHz, NR on | 25.2 to 46.8 fF | 33.6 to 40.7 fF | 45.2 fF | slow_hot |
+| NR tap C, 1 to 60 GHz, NR off | 25.2 to 46.8 fF | 38.9 to 39.4 fF | 41.1 fF | slow_hot |
+
+The NR enable's edges are ordered in the bias, so that NR_EN can change in
+mission mode. The toggle bench (`benches/toggle.sp`, read by
+`measure/toggle.py`) runs NR_EN off, on and off in one transient at
+2.625 V and gives every HBT's Vce and every thin-oxide feed device's
+terminal voltages as maxima over time. Before the edges were ordered it
+read 2.44 V on the NR HBT and 1.90 V on the feed cascode at tt
+(schematic). `make crossings` ran every block's benches, the toggle bench
+among them, at the four crossing corners on the redrawn cells
+(`doc/crossings.rst`): the NR cell's in-band rows hold there, and its 80
+and 100 GHz rows miss at ss, 85 C as at slow_hot and its 100 GHz row at
+ss, -20 C with best-case passives (1.86 mS).
+
+Every DC path of both drawn cells is sized from its largest current by
+the kit's maximum current densities (SG13G2 process specification,
+section 2.15, eleven years at 105 C), with its current and allowed figure
+beside each strap in `layout/core.py`. The gain cell's paths carry
+6.0 mA, the largest of 3.72 mA at fast_cold and 5.67 mA over the dc
+bench's 20 mismatch samples at tt, both at 2.625 V. The NR cell's paths
+carry 1.8 mA against 1.61 mA. signoff does not check current density, so
+`make density` (`layout/density.py`, the project's own check, run in CI)
+measures the 44 paths listed in `layout/density.toml` on the GDS and
+fails when one is narrower, or has fewer vias, than its current needs.
+The contacts inside the kit's PCells are not checked.
 
 The drawn cells are shown below (`make layout-png`). The gain cell is
 55.3 by 37.7 um with the CB device over the CE device; the NR cell is
-70.4 by 45.2 um.
+73.3 by 45.2 um.
 
 ![gain cell](doc/img/gain_cell_layout.png)
 ![NR cell](doc/img/nr_cell_layout.png)
@@ -215,8 +245,9 @@ the line values typed in `model/design.toml`, and compares the result
 with the sparam deck's S21 from 1 to 22 GHz. `make model` runs it at the
 four corners and writes `build/model/tolnar_C_model.s2p` beside the
 transistors' `build/model/tolnar_C.s2p`, and the picture below. In the
-closing CI run the model's noise figure at 10 GHz (4.59 to 5.02 dB over
-the corners, model) lies 1.78 to 1.96 dB below the noise bench's (.noise
+closing CI run the model's noise figure at 10 GHz (4.52 to 4.97 dB over
+the corners, model, from `make model` in the same clone) lies 1.63 to
+1.75 dB below the noise bench's (.noise
 on the extracted core), because the model treats the NR cells and their
 feeds as noiseless. The planted fault
 `tests/faults/gain_cell_wrong_collector_node.patch` moves G4's collector
@@ -242,7 +273,7 @@ On a fresh machine two commands do all the set-up:
 | Command | Result |
 |---|---|
 | `make` | Draws the gain and NR cells into `build/gds/`, builds the sequencer for d_cosim into `build/rtl/`, simulates the whole amplifier at typical on the extracted cells and writes `build/tolnar_tt.s2p` |
-| `make test` | Runs exactly what CI runs: the model and measurement tests, then `signoff run` on every configuration in `signoff/` |
+| `make test` | Runs exactly what CI runs: the model and measurement tests, the current-density check of the drawn cells, then `signoff run` on every configuration in `signoff/` |
 
 `signoff sim signoff/tolnar.toml NAME --corner tt [--at vdd=2.625]` runs one bench at typical by hand.
 `make layout-png` redraws the cells' pictures, `make crossings` reruns the
@@ -252,16 +283,16 @@ crossing corners, and `make calibrate` remakes the detector calibration in
 redraws `doc/img/sparam.png`, `bandwidth.png` and `noise.png` and writes
 `doc/datasheet.rst` from the run folders that `make test` leaves in
 `build/signoff/`. `.ci/run` installs what CI uses and
-calls `make test`. On 2026-12-23 `.ci/run` on a fresh clone with an empty
-HOME took 857 s of wall time on this machine's eight cores, of which
-the whole IP's sign-off run is nearly all.
+calls `make test`. On 2026-12-23 `.ci/run` on a fresh clone of commit
+87ba316 with an empty HOME took 557 s of wall time on this machine's
+eight cores, of which the whole IP's sign-off run is nearly all.
 
 ## 7. Files
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One block a file: gain_cell, nr_cell, ind_q10, bias, detector, test_mux, level_shift, and the levels above (amplifier, tolnar) |
-| `layout/` | The klayout.db script that draws gain_cell and nr_cell into `build/gds/`, and the script for their pictures in `doc/img/` |
+| `layout/` | The klayout.db script that draws gain_cell and nr_cell into `build/gds/`, the current-density check and its table of paths, and the script for their pictures in `doc/img/` |
 | `crossings/` | The crossing corners, run outside CI by `make crossings` into `doc/crossings.rst` |
 | `benches/` | ngspice decks named as the specification's benches, the fixture and the detector calibration |
 | `measure/` | Measurements that the benches' post steps run |
@@ -269,5 +300,5 @@ the whole IP's sign-off run is nearly all.
 | `flow/` | The ORFS configuration, constraints and the script of the `flow` bench |
 | `model/` | The Python model and its bench |
 | `signoff/` | The locked limits, the configurations (whole IP, gain cell, NR cell) and the pending list |
-| `tests/` | Tests of the model, the measurements and the datasheet, the sequencer's Icarus benches (`tests/rtl/`), their cases, and planted faults |
+| `tests/` | Tests of the model, the measurements, the current-density check and the datasheet, the sequencer's Icarus benches (`tests/rtl/`), their cases, and planted faults |
 | `doc/` | The datasheet and its generator (`doc/datasheet/`), design review, design failures, the NR bandwidth attempts (`doc/attempts/`), the crossings' record and the pictures |
