@@ -33,6 +33,6 @@ xrdc col nb gnd rhigh w=0.5u l=15u b=0 m=1 ; 48 kohm
 * r1 at RF with NR off and raised the disabled tap's conductance.
 xmsw top pen vfeed vfeed sg13_hv_pmos w=120u l=0.45u ng=24 ; NR enable, about 0.35 V across switch and r1
 xr1 top x gnd rppd w=8u l=4.5u b=0 m=1                 ; 150 ohm degeneration
-xmc col pcas x x sg13_lv_pmos w=60u l=0.35u ng=12      ; 26 uA/um, saturated at slow_hot; own well, so no oxide sees VCC when off
+xmc col pcas x x sg13_lv_pmos w=60u l=0.35u ng=12      ; 25 uA/um, saturated at slow_hot; own well, so no oxide sees VCC when off
 xcpc pcas vfeed cap_cmim w=18u l=18u                     ; 0.5 pF, gate AC ground at the device
 .ends nr_cell
