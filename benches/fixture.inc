@@ -9,8 +9,11 @@
 vvcc vcc 0 dc {vdd} ac {vcc_ac}
 vvdd vddd 0 dc {vdd_d}
 
-* IREF source, 100 uA up to its 1.5 V compliance, 10 Mohm out
-biref 0 iref i=100u*max(0, 1 - exp((v(iref) - 1.5)/0.02))
+* IREF source, iref up to its 1.5 V compliance, 10 Mohm out
+* Benches switch it with vion's level (1 on, 0 off).
+.param iref=100u
+vion ion 0 dc 1
+biref 0 iref i={iref}*v(ion)*max(0, 1 - exp((v(iref) - 1.5)/0.02))
 riref iref 0 10meg
 
 * bias tee, from a clean supply equal to vdd
