@@ -121,6 +121,11 @@ with the runs of ``signoff run signoff/tolnar.toml`` that cover them.
                  Vce to 2.4 V and the feed cascode's Vgs to 1.9   sink and rises through 68 kohm, pcas moves where pen      at every corner: own rows toggle_vce (1.5 V),
                  V, because the feed current arrives before the   crosses about 1.2 V, and nb's base-current share, which   toggle_feed_lv (1.32 V) and toggle_settle (3 us)
                  HBT's base has charged                           pre-charges the base, moves to its sink 0.4 us late
+   F9   major    With NR on, the NR cells' collector noise        Two mission modes on NR_EN: wideband (NR enabled, judged  sparam_low_noise, noise_low_noise and
+                 reaches the base line through the coupling MIM   by the locked rows) and low noise (NR disabled), each     power_low_noise benches at every corner (own rows
+                 and costs about 2 dB of noise figure in band     with its own rows at every corner, and both in the        low_noise_s21, low_noise_s11, low_noise_s22,
+                                                                  datasheet                                                 low_noise_k, low_noise_delta, low_noise_nf at 5.0
+                                                                                                                            dB and low_noise_power)
    ==== ======== ================================================ ========================================================= =================================================
 
 The NR cell's own in-band rows at the slow corners and its disabled loss
@@ -137,8 +142,6 @@ The other findings of that review are not built yet. Each stands in
    ==== ======== ================================================================================================
    ID   Severity Failing case
    ==== ======== ================================================================================================
-   F9   major    With NR on, the NR cells' collector noise costs 2 dB of noise figure in band, and the low-noise
-                 mode (NR off) has no rows of its own
    F10  major    With IREF at 0 the bias has no defined state, and the dividers stay on
    F12  major    Switching every current off leaves no defined voltage split across the HBTs
    F13  major    NR_EN high with IREF absent puts 2 to 2.6 V on the thin-oxide feed devices
