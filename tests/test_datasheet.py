@@ -126,3 +126,98 @@ def test_detector_level_from_folder_name():
 def test_detector_level_garbled_fails(name):
     with pytest.raises(DatasheetError):
         plots.source_peak(name)
+
+
+# ============================================================
+# modes and power-up
+# ============================================================
+MODES = CASES / "modes"
+
+
+def modes_run(folder):
+    """The modes case as a run folder, and its lines."""
+    shutil.copytree(MODES / "run", folder)
+    (folder / "netlists").mkdir()
+    (folder / "netlists" / "core.spice").write_text("")
+    run = generate.read_run(generate.read_config(MODES / "modes.toml"), folder)
+    pending = generate.read_pending(MODES / "pending")
+    return run, [generate.summarise(row, run, pending) for row in run.config.rows]
+
+
+def cells_of(lines, first):
+    """Cells of the list-table row that starts with the given cell, after that one."""
+    text = "\n".join(lines)
+    row = text.split(f"   * - {first}\n", 1)[1].split("\n   * - ", 1)[0].split("\n\n", 1)[0]
+    return [cell.removeprefix("     -").strip() for cell in row.split("\n")]
+
+
+def test_modes_table_known_answer(tmp_path):
+    run, lines = modes_run(tmp_path / "modes")
+    text = generate.modes_part(run, lines)
+    assert cells_of(text, "Wideband")[1:4] == ["20.19 mA", "50.32 mW", "95.18 GHz"]
+    assert cells_of(text, "Low noise")[1:4] == ["17.01 mA", "42.38 mW", "93.03 GHz"]
+    assert cells_of(text, "Standby")[1] == "not run"
+    assert cells_of(text, "Test")[1] == "not measured"
+
+
+def test_mode_bench_not_run_says_so(tmp_path):
+    run, lines = modes_run(tmp_path / "modes")
+    shutil.rmtree(run.folder / "spec" / "power_low_noise")
+    assert cells_of(generate.modes_part(run, lines), "Low noise")[1] == "not run"
+    text = " ".join(generate.mode_plot_blocks(run, tmp_path / "img"))
+    assert "sparam and sparam_low_noise benches did not run" in text
+    assert "figure::" not in text
+
+
+@pytest.mark.parametrize("log, words", [
+    ("power_garbled.log", r"run\.log:3: figure '1\.70x4e\+01' of supply_ma is not a number"),
+    ("power_short.log", "printed no supply_ma"),
+])
+def test_garbled_mode_log_fails(tmp_path, log, words):
+    run, lines = modes_run(tmp_path / "modes")
+    shutil.copy(MODES / log, run.folder / "spec" / "power_low_noise" / "tt" / "run.log")
+    with pytest.raises(DatasheetError, match=words):
+        generate.modes_part(run, lines)
+
+
+def test_sequence_histories_known_answer(tmp_path):
+    run, lines = modes_run(tmp_path / "modes")
+    text = generate.sequence_part(run, lines, record=tmp_path / "none.rst")
+    assert cells_of(text, "order=vcc\\_first") == ["1.47 at slow", "0.6 at slow", "2.6"]
+    assert cells_of(text, "order=tee\\_first") == ["1.38 at tt", "0.3 at tt", "3.4"]
+    words = " ".join(text)
+    assert "``sequence_feed_lv`` has no entry" in words and "not run" in words
+    assert "no committed record yet" in words
+
+
+def test_sequence_record_is_cited_by_title(tmp_path):
+    run, lines = modes_run(tmp_path / "modes")
+    record = tmp_path / "sequence.rst"
+    record.write_text(".. banner\n\nPower-up histories\n==================\n\nText.\n")
+    assert "`Power-up histories <" in " ".join(generate.sequence_part(run, lines, record=record))
+    record.write_text("Text without a title.\n")
+    with pytest.raises(DatasheetError, match="sequence.rst: no title"):
+        generate.sequence_part(run, lines, record=record)
+
+
+def test_sequence_point_without_its_folder_fails(tmp_path):
+    run, lines = modes_run(tmp_path / "modes")
+    shutil.rmtree(run.folder / "spec" / "sequence" / "slow_order_tee_first")
+    with pytest.raises(DatasheetError, match="slow_order_tee_first: no run folder"):
+        generate.sequence_part(run, lines, record=tmp_path / "none.rst")
+
+
+def test_iref_rows_over_the_range(tmp_path):
+    run, lines = modes_run(tmp_path / "modes")
+    text = generate.iref_part(run, lines)
+    assert "from 80 to 120 uA" in " ".join(text)
+    assert cells_of(text, "``iref_vce``")[2:5] == ["1.4", "1.4 to 1.45", "1.47"]
+    assert "``iref_phase_margin`` have no entry" in " ".join(text)
+
+
+def test_iref_row_off_the_range_fails(tmp_path):
+    run, lines = modes_run(tmp_path / "modes")
+    line = next(line for line in lines if line.row.name == "iref_vce")
+    line.row.sweep = {"iref": ["100u"]}
+    with pytest.raises(DatasheetError, match=r"modes\.toml:\d+: iref_vce runs at iref = \['100u'\]"):
+        generate.iref_part(run, lines)

@@ -49,6 +49,24 @@ MODEL_PLOT = "model_s21.png"
 DETECTOR_PLOT = "detector.png"
 DETECTOR_RUNS = Path("build/detector_transfer")
 
+# plots of both NR states, with the benches that each one reads
+MODE_PLOTS = [
+    ("modes_sparam.png", ("sparam", "sparam_low_noise"), "The S-parameter plot of both modes",
+     "S21, S11 and S22 of the whole IP at each corner with NR enabled (wideband) and disabled (low noise)"),
+    ("modes_noise.png", ("noise", "noise_low_noise"), "The noise plot of both modes",
+     "Noise figure of the whole IP from 1 to 22 GHz at each corner with NR enabled and disabled, estimated "
+     "from .noise"),
+]
+
+# rows of the modes and power-up sections, which leave the additional rows
+LOW_NOISE_ROWS = ("low_noise_s21", "low_noise_s11", "low_noise_s22", "low_noise_k", "low_noise_delta",
+                  "low_noise_nf", "low_noise_power")
+STANDBY_ROWS = ("standby_current", "standby_vce", "standby_feed_lv", "standby_recovery", "standby_history")
+SEQUENCE_ROWS = ("sequence_vce", "sequence_feed_lv", "sequence_nr_vcc_absent")
+IREF_ROWS = ("iref_vce", "iref_replica_current", "iref_cell_current_nr", "iref_phase_margin")
+IREF_RANGE = ["80u", "120u"]
+SEQUENCE_RECORD = Path("doc/sequence.rst")
+
 
 class DatasheetError(Exception):
     pass
@@ -455,6 +473,10 @@ def section_of(line):
         return "model"
     if line.run.config.kind == "analog":
         return "cells"
+    for section, names in (("low_noise", LOW_NOISE_ROWS), ("standby", STANDBY_ROWS),
+                           ("sequence", SEQUENCE_ROWS), ("iref", IREF_ROWS)):
+        if line.row.name in names:
+            return section
     if line.row.stretch:
         return "stretch"
     return "binding" if line.row.locked else "own"
@@ -600,6 +622,217 @@ def ranges_text(config):
 
 
 # ============================================================
+# modes and power-up
+# ============================================================
+SEQUENCE_HEADERS = {
+    "sequence_vce": "Largest HBT Vce",
+    "sequence_feed_lv": "Largest feed MOS voltage",
+    "sequence_nr_vcc_absent": "NR current with VCC absent",
+}
+
+
+def point_folder(run, bench, where):
+    return run.folder / "spec" / bench / re.sub(r"[^\w.+-]", "_", where)
+
+
+def printed(run, bench, name, where=TYPICAL):
+    """A figure that a bench printed beside its rows, or None where the bench did not run."""
+    folder = point_folder(run, bench, where)
+    if not folder.is_dir():
+        return None
+    for log in ("run.log", "post.log"):
+        path = folder / log
+        if not path.is_file():
+            continue
+        for number, text in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+            if match := re.match(rf"{re.escape(name)}\s*=\s*(\S*)", text):
+                try:
+                    value = float(match[1])
+                except ValueError:
+                    raise at(path, number, f"figure '{match[1]}' of {name} is not a number") from None
+                if not math.isfinite(value):
+                    raise at(path, number, f"figure '{match[1]}' of {name} is not finite")
+                return value
+    raise at(folder, 0, f"the {bench} bench printed no {name} in run.log or post.log")
+
+
+def printed_text(run, bench, name, unit):
+    value = printed(run, bench, name)
+    return "not run" if value is None else f"{number(value)} {unit}"
+
+
+def worst_of(line):
+    return line.high if line.row.high is not None else line.low
+
+
+def row_text(lines, name, worst=False):
+    """A row's value at typical, or its worst over the corners."""
+    line = lines.get(name)
+    if line is None or line.verdict.startswith("not run"):
+        return "not run"
+    if worst:
+        value = worst_of(line)
+    elif len(line.typical) == 1:
+        value = line.typical[0]
+    else:
+        raise at(line.row.path, line.row.line, f"{name} has {len(line.typical)} values at {TYPICAL} where one "
+                                               "was expected")
+    return f"{number(value)} {line.row.unit}".strip()
+
+
+def row_names(names):
+    return listing(f"``{name}``" for name in names)
+
+
+def absent_text(run, lines, names):
+    """A sentence on the rows that the configuration does not hold yet."""
+    known = {line.row.name for line in lines}
+    absent = [name for name in names if name not in known]
+    if not absent:
+        return []
+    noun, verb = ("The row", "has") if len(absent) == 1 else ("The rows", "have")
+    return paragraph(f"{noun} {row_names(absent)} {verb} no entry in {run.config.path.as_posix()} yet, so "
+                     f"{'it is' if len(absent) == 1 else 'they are'} not run.")
+
+
+def modes_table(run, lines):
+    rows = {line.row.name: line for line in lines}
+    body = [
+        ["Wideband", "NR_EN high, TMODE low, IREF 100 uA", printed_text(run, "power", "supply_ma", "mA"),
+         row_text(rows, "power"), printed_text(run, "bandwidth", "edge_on_ghz", "GHz"),
+         "the binding rows (section 4.1)"],
+        ["Low noise", "NR_EN low, TMODE low, IREF 100 uA", printed_text(run, "power_low_noise", "supply_ma", "mA"),
+         row_text(rows, "low_noise_power"), printed_text(run, "bandwidth", "edge_off_ghz", "GHz"),
+         f"{row_names(LOW_NOISE_ROWS)} (section 5.1)"],
+        ["Standby", "IREF at 0, TMODE low. NR is forced off without IREF, whatever NR_EN says",
+         row_text(rows, "standby_current", worst=True), "", "", f"{row_names(STANDBY_ROWS)} (section 5.2)"],
+        ["Test", "TMODE high, TCK running", "not measured", "", "", "``test_mode`` and ``test_steps`` (section 7)"],
+    ]
+    header = ["Mode", "Pins", "Supply current", "Power", "Bandwidth (-3 dB)", "Rows"]
+    return table("Modes", header, body, [10, 24, 12, 10, 10, 34])
+
+
+def modes_part(run, lines):
+    text = paragraph(f"The modes are listed below with their pins and figures from {run.label}. Supply current "
+                     f"and power are taken at {TYPICAL} and include IREF, and the -3 dB edges come from the "
+                     f"bandwidth bench at {TYPICAL}. The standby current is the largest over the corners. No "
+                     "bench measures the supply current in test mode, and power and bandwidth are given for the "
+                     "mission modes only.")
+    return text + modes_table(run, lines)
+
+
+def rows_part(run, lines, names, title, intro):
+    present = [line for line in lines if line.row.name in names]
+    text = paragraph(intro + not_run_text(present))
+    if present:
+        text += row_table(title, present)
+    return text + absent_text(run, lines, names)
+
+
+def mode_plot_blocks(run, images):
+    core = "extracted core" if run.extracted else "schematic"
+    made = (run.folder / "report.json").stat().st_mtime
+    lines = []
+    for name, benches, subject, caption in MODE_PLOTS:
+        missing = [bench for bench in benches if not (run.folder / "spec" / bench).is_dir()]
+        if missing:
+            noun = "bench" if len(missing) == 1 else "benches"
+            lines += paragraph(f"{subject} is not shown, because the {listing(missing)} {noun} did not run in "
+                               f"{run.label}.")
+            continue
+        path = Path(images) / name
+        if not path.is_file():
+            raise at(path, 0, "no such plot; run `python3 -m doc.datasheet.plots` first")
+        if path.stat().st_mtime < made:
+            raise at(path, 0, f"older than the run in {run.folder}; run `python3 -m doc.datasheet.plots` again")
+        lines += figure(f"img/{name}", f"{plain(caption)} ({core}, {run.label}).", plain(caption))
+    return lines
+
+
+def histories(run, lines):
+    """Worst value of each sequence row and the points that gave it, for each history that the bench ran."""
+    found = {}
+    for line in lines:
+        for value in run.values.get(line.row.name, []):
+            history = " ".join(f"{name}={setting}" for name, setting in value.conditions.items())
+            entry = found.setdefault(history, {"points": [], "rows": {}})
+            if value.where not in entry["points"]:
+                entry["points"].append(value.where)
+            entry["rows"].setdefault(line.row.name, []).append(value)
+    return found
+
+
+def sequence_table(run, lines):
+    header = ["History"] + [f"{SEQUENCE_HEADERS[line.row.name]} ({line.row.unit})".replace(" ()", "")
+                            for line in lines] + ["Mission mode after (us)"]
+    body = []
+    for history, entry in histories(run, lines).items():
+        cells = [plain(history) or "every history of one run"]
+        for line in lines:
+            values = entry["rows"].get(line.row.name)
+            if not values:
+                cells.append("not run")
+                continue
+            pick = max if line.row.high is not None else min
+            worst = pick(values, key=lambda value: value.value)
+            cells.append(f"{number(worst.value)} at {worst.corner}")
+        times = []
+        for where in entry["points"]:
+            time = printed(run, "sequence", "mission_us", where)
+            if time is None:
+                raise at(point_folder(run, "sequence", where), 0, "no run folder for a point that values.csv holds")
+            times.append(time)
+        cells.append(number(max(times)))
+        body.append(cells)
+    widths = [24] + [18] * len(lines) + [14]
+    return table("Supply histories", header, body, widths)
+
+
+def record_title(path):
+    lines = Path(path).read_text().splitlines()
+    for first, second in zip(lines, lines[1:]):
+        if first.strip() and not first.startswith("..") and re.fullmatch(r"([=\-~])\1+", second.strip()):
+            return first.strip()
+    raise at(path, 0, "no title")
+
+
+def sequence_part(run, lines, record=SEQUENCE_RECORD):
+    present = [line for line in lines if line.row.name in SEQUENCE_ROWS]
+    measured = [line for line in present if run.values.get(line.row.name)]
+    if measured:
+        text = paragraph(f"The supply histories that the sequence bench ran in {run.label} are listed below, each "
+                         "with the worst figures over the corners and the time from the last supply until the "
+                         "IP is in mission mode, the longest over the corners.")
+        text += sequence_table(run, present)
+    else:
+        text = paragraph(f"The sequence bench is not run in {run.label}, so no supply order is characterised "
+                         "here.")
+    text += absent_text(run, lines, SEQUENCE_ROWS)
+    record = Path(record)
+    if record.is_file():
+        target = os.path.relpath(record, OUTPUT.parent)
+        text += paragraph(f"The histories that CI does not run are recorded in `{plain(record_title(record))} "
+                          f"<{target}>`__.")
+    else:
+        text += paragraph("The histories that CI does not run have no committed record yet, so none of them is "
+                          "characterised here.")
+    return text
+
+
+def iref_part(run, lines):
+    present = [line for line in lines if line.row.name in IREF_ROWS]
+    for line in present:
+        sweep = line.row.sweep.get("iref")
+        if sweep != IREF_RANGE:
+            raise at(line.row.path, line.row.line, f"{line.row.name} runs at iref = {sweep}, not at both ends of "
+                                                   f"IREF's range ({', '.join(IREF_RANGE)})")
+    span = " to ".join(value.removesuffix("u") for value in IREF_RANGE)
+    intro = (f"IREF may take any value from {span} uA. The rows below judge the bias at both ends of that range, "
+             f"from {run.label}.")
+    return rows_part(run, lines, IREF_ROWS, "Rows over the IREF range", intro)
+
+
+# ============================================================
 # layout
 # ============================================================
 def cell_sizes(runs, python=None):
@@ -701,9 +934,11 @@ def block(lines):
     return "\n".join(lines)
 
 
-def render(runs, pending, known, sizes, images=IMAGES, template=TEMPLATE, detector_runs=DETECTOR_RUNS):
+def render(runs, pending, known, sizes, images=IMAGES, template=TEMPLATE, detector_runs=DETECTOR_RUNS,
+           record=SEQUENCE_RECORD):
     main = runs[0]
     lines = [summarise(row, run, pending) for run in runs for row in run.config.rows]
+    main_lines = [line for line in lines if line.run is main]
     sections = {}
     for line in lines:
         sections.setdefault(section_of(line), []).append(line)
@@ -735,6 +970,14 @@ def render(runs, pending, known, sizes, images=IMAGES, template=TEMPLATE, detect
                                   "and height are those of the cell's bounding box in the GDS that the run "
                                   "judged.") + layout_table(cell_runs, sizes)),
         "model": block(model_block(sections.get("model", []), images, main.label)),
+        "modes": block(modes_part(main, main_lines)),
+        "low_noise": block(rows_part(main, main_lines, LOW_NOISE_ROWS, "Low-noise mode rows",
+                                     f"The low-noise mode's rows from {main.label} are given below.")),
+        "standby": block(rows_part(main, main_lines, STANDBY_ROWS, "Standby rows",
+                                   f"The standby rows from {main.label} are given below.")),
+        "mode_plots": block(mode_plot_blocks(main, images)),
+        "sequence": block(sequence_part(main, main_lines, record)),
+        "iref": block(iref_part(main, main_lines)),
     }
     text = Path(template).read_text()
     body = text.split("\n\n", 1)[1] if text.startswith("..") else text
