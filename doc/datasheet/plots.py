@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt
 from PIL import Image
 
 from doc.datasheet.generate import (
-    CONFIGS, IMAGES, RUNS, TYPICAL, DatasheetError, at, netlists, read_config, read_report, run_command, run_date)
+    CONFIGS, IMAGES, MODE_PLOTS, RUNS, TYPICAL, DatasheetError, at, netlists, read_config, read_report, run_command, run_date)
 from measure import detector
 from measure.bandwidth import edge
 from measure.sparam import GHZ, db
@@ -136,6 +136,61 @@ def noise_plot(folder, config, title, out):
     save(figure, out / "noise.png")
 
 
+def modes_sparam_plot(folder, config, title, out):
+    figure, axes = plt.subplots(2, 3, figsize=(9, 5.4), sharex=True)
+    vectors = [("s21", "s_2_1"), ("s11", "s_1_1"), ("s22", "s_2_2")]
+    states = [("sparam", "NR enabled", ""), ("sparam_low_noise", "NR disabled", "low_noise_")]
+    for row, (bench, words, prefix) in zip(axes, states):
+        for colour, corner in zip(COLOURS, (corner["name"] for corner in config.corners)):
+            path = bench_file(folder, bench, corner, "sparam.dat")
+            columns = table(path, "frequency", *(vector for _, vector in vectors))
+            frequency = columns[0].real / GHZ
+            for axis, values in zip(row, columns[1:]):
+                axis.plot(frequency, db(values), color=colour, linewidth=1, label=corner)
+
+        for axis, (name, _) in zip(row, vectors):
+            low, high = BANDS[name]
+            bar = limit_of(config, prefix + name)
+            axis.plot([low, high], [bar, bar], color="grey", linestyle="--", linewidth=1, label="limit")
+            bottom, top = axis.get_ylim()
+            axis.set_ylim(min(bottom, bar - 2), max(top, bar + 2))
+            axis.set_title(f"{name.upper()}, {words}", fontsize=8)
+            axis.set_ylabel(f"{name.upper()} (dB)", fontsize=8)
+            axis.tick_params(labelsize=7)
+            axis.grid(True, linewidth=0.3)
+            axis.set_xlim(0, frequency.max())
+    for axis in axes[1]:
+        axis.set_xlabel("Frequency (GHz)", fontsize=8)
+    handles, labels = axes[0][0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="lower center", ncol=len(labels), fontsize=7, frameon=False)
+    figure.suptitle(title, fontsize=8)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    save(figure, out / "modes_sparam.png")
+
+
+def modes_noise_plot(folder, config, title, out):
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    states = [("noise", "NR enabled", "-"), ("noise_low_noise", "NR disabled", "--")]
+    for bench, words, style in states:
+        for colour, corner in zip(COLOURS, (corner["name"] for corner in config.corners)):
+            path = bench_file(folder, bench, corner, "noise.dat")
+            frequency, figure_db = table(path, "frequency", "nf_sweep_db")
+            axis.plot(frequency.real / GHZ, figure_db.real, color=colour, linestyle=style, linewidth=1,
+                      label=f"{corner}, {words}")
+    axis.plot([10], [limit_of(config, "noise_figure")], color="grey", marker="v", linestyle="none",
+              label="stretch limit, NR enabled")
+    axis.plot([10], [limit_of(config, "low_noise_nf")], color="black", marker="v", linestyle="none",
+              label="limit, NR disabled")
+    axis.set_xlabel("Frequency (GHz)", fontsize=8)
+    axis.set_ylabel("Noise figure (dB)", fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    axis.set_title(title, fontsize=8)
+    figure.tight_layout()
+    save(figure, out / "modes_noise.png")
+
+
 SUFFIX = {"m": 1e-3, "u": 1e-6}
 SOURCE_OHM = 50
 
@@ -218,6 +273,17 @@ def main(arguments=None):
         sparam_plot(folder, config, f"S-parameters at each corner\n{run}", out)
         bandwidth_plot(folder, f"S21 with NR enabled and disabled at {TYPICAL}\n{run}", out)
         noise_plot(folder, config, f"Noise figure at {TYPICAL}, estimated from .noise\n{run}", out)
+
+        # the datasheet says which benches of the modes did not run
+        drawers = {"modes_sparam.png": (modes_sparam_plot, "S-parameters in both modes at each corner"),
+                   "modes_noise.png": (modes_noise_plot, "Noise figure in both modes, estimated from .noise")}
+        for name, benches, _, _ in MODE_PLOTS:
+            missing = [bench for bench in benches if not (folder / "spec" / bench).is_dir()]
+            draw, words = drawers[name]
+            if missing:
+                print(f"{out / name}: not drawn, {', '.join(missing)} did not run in {folder}")
+            else:
+                draw(folder, config, f"{words}\n{run}", out)
 
         transfer = Path(options.detector)
         if not transfer.is_dir():
