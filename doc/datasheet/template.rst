@@ -105,7 +105,7 @@ The ports of the IP are listed below.
    * - NR_EN
      - digital in
      - VDD
-     - NR enable in mission mode
+     - Mission mode: wideband when high, low noise when low
 
 3. Operating conditions
 -----------------------
@@ -163,7 +163,53 @@ ${unmet}
 ~~~~~~~~~
 
 ${plots}
-5. Test mode
+5. Modes
+--------
+
+TOLNAR has two mission modes, chosen on NR_EN while TMODE is low. In the
+wideband mode the NR cells are enabled, and the specification's binding
+rows apply. With NR enabled, the NR cells' collector noise reaches the base
+line through the coupling MIM and raises the noise figure in band. In the
+low-noise mode the NR cells are disabled, and the amplifier keeps its gain,
+match and stability at every corner with a lower noise figure and a
+slightly lower -3 dB edge. NR_EN may change in mission mode, because the
+feed current ramps through the change.
+
+Standby is entered by taking IREF to 0. Without IREF the NR cells are
+forced off whatever NR_EN says, and every bias current stops. The test mode
+is described in section 7.
+
+${modes}
+5.1 Low-noise mode
+~~~~~~~~~~~~~~~~~~
+
+${low_noise}
+5.2 Standby
+~~~~~~~~~~~
+
+${standby}
+5.3 Plots
+~~~~~~~~~
+
+${mode_plots}
+6. Power-up
+-----------
+
+VCC and the bias tee may come up in either order or together, each in
+10 ns to 50 us, with IREF present or absent. The sequence bench runs the
+supply orders at every corner. It reads every HBT's Vce and every feed
+MOS's terminal voltages as maxima over time, and the NR cells' current
+while VCC is absent.
+
+6.1 Supply order
+~~~~~~~~~~~~~~~~
+
+${sequence}
+6.2 Reference current
+~~~~~~~~~~~~~~~~~~~~~
+
+${iref}
+7. Test mode
 ------------
 
 With TMODE low every mux select and the TEST discharge are off, and the NR
@@ -213,7 +259,7 @@ tester's charge never leaves VBB.
      - VBB, base-line bias, through a copy of its follower
 
 ${test}
-6. Layout
+8. Layout
 ---------
 
 Only the gain and NR cells are drawn, by ``layout/core.py`` with the kit's
@@ -237,7 +283,7 @@ ${layout}
 
    NR cell, drawn by ``layout/core.py`` (``make layout-png``).
 
-7. Model
+9. Model
 --------
 
 The Python model builds both lines from T-section ABCD matrices with the
