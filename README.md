@@ -280,7 +280,8 @@ On a fresh machine two commands do all the set-up:
 crossing corners, and `make calibrate` remakes the detector calibration in
 `benches/detector_calibration.toml` (generated, committed).
 `make model` runs the model at the four corners, and `make datasheet`
-redraws `doc/img/sparam.png`, `bandwidth.png` and `noise.png` and writes
+redraws `doc/img/sparam.png`, `bandwidth.png`, `noise.png`,
+`modes_sparam.png` and `modes_noise.png` and writes
 `doc/datasheet.rst` from the run folders that `make test` leaves in
 `build/signoff/`. `.ci/run` installs what CI uses and
 calls `make test`. On 2026-12-23 `.ci/run` on a fresh clone of commit
