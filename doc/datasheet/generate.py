@@ -776,11 +776,11 @@ def sequence_table(run, lines):
             pick = max if line.row.high is not None else min
             worst = pick(values, key=lambda value: value.value)
             cells.append(f"{number(worst.value)} at {worst.corner}")
-        times = []
+        times, bench = [], lines[0].row.bench
         for where in entry["points"]:
-            time = printed(run, "sequence", "mission_us", where)
+            time = printed(run, bench, "mission_us", where)
             if time is None:
-                raise at(point_folder(run, "sequence", where), 0, "no run folder for a point that values.csv holds")
+                raise at(point_folder(run, bench, where), 0, "no run folder for a point that values.csv holds")
             times.append(time)
         cells.append(number(max(times)))
         body.append(cells)

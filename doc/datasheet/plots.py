@@ -137,7 +137,7 @@ def noise_plot(folder, config, title, out):
 
 
 def modes_sparam_plot(folder, config, title, out):
-    figure, axes = plt.subplots(2, 3, figsize=(9, 5.4), sharex=True)
+    figure, axes = plt.subplots(2, 3, figsize=(9, 5.4), sharex=True, sharey="col")
     vectors = [("s21", "s_2_1"), ("s11", "s_1_1"), ("s22", "s_2_2")]
     states = [("sparam", "NR enabled", ""), ("sparam_low_noise", "NR disabled", "low_noise_")]
     for row, (bench, words, prefix) in zip(axes, states):
