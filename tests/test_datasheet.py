@@ -221,3 +221,10 @@ def test_iref_row_off_the_range_fails(tmp_path):
     line.row.sweep = {"iref": ["100u"]}
     with pytest.raises(DatasheetError, match=r"modes\.toml:\d+: iref_vce runs at iref = \['100u'\]"):
         generate.iref_part(run, lines)
+
+
+def test_rows_that_no_configuration_holds_say_not_run(tmp_path):
+    run, lines = modes_run(tmp_path / "modes")
+    text = " ".join(generate.rows_part(run, lines, ("standby_vce",), "Standby rows", "The rows are given below."))
+    assert "list-table" not in text and "given below" not in text
+    assert "``standby_vce`` has no entry in tests/cases/datasheet/modes/modes.toml yet, so it is not run" in text

@@ -721,9 +721,10 @@ def modes_part(run, lines):
     return text + modes_table(run, lines)
 
 
-def rows_part(run, lines, names, title, intro):
+def rows_part(run, lines, names, title, intro, lead=""):
     present = [line for line in lines if line.row.name in names]
-    text = paragraph(intro + not_run_text(present))
+    words = " ".join(word for word in [lead, intro + not_run_text(present) if present else ""] if word)
+    text = paragraph(words) if words else []
     if present:
         text += row_table(title, present)
     return text + absent_text(run, lines, names)
@@ -827,9 +828,9 @@ def iref_part(run, lines):
             raise at(line.row.path, line.row.line, f"{line.row.name} runs at iref = {sweep}, not at both ends of "
                                                    f"IREF's range ({', '.join(IREF_RANGE)})")
     span = " to ".join(value.removesuffix("u") for value in IREF_RANGE)
-    intro = (f"IREF may take any value from {span} uA. The rows below judge the bias at both ends of that range, "
-             f"from {run.label}.")
-    return rows_part(run, lines, IREF_ROWS, "Rows over the IREF range", intro)
+    return rows_part(run, lines, IREF_ROWS, "Rows over the IREF range",
+                     f"The rows below judge the bias at both ends of that range, from {run.label}.",
+                     lead=f"IREF may take any value from {span} uA.")
 
 
 # ============================================================
