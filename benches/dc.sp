@@ -9,7 +9,7 @@ TOLNAR largest HBT collector-emitter voltage, NR enabled and disabled
 rsrc rfin 0 50
 rload load 0 50
 
-.save v(xdut.det) v(xdut.detref) v(xdut.vcas) v(xdut.vccf) v(xdut.xamp.c1) v(xdut.xamp.c2)
+.save v(xdut.det) v(xdut.detref) v(xdut.vcas) v(xdut.vccd) v(xdut.xamp.c1) v(xdut.xamp.c2)
 + v(xdut.xamp.c5) v(xdut.xamp.c6) v(xdut.xamp.xnr1.col) v(xdut.xamp.xnr2.col) v(xdut.xamp.xg1.mid) v(xdut.xamp.xg2.mid)
 + v(xdut.xamp.xg3.mid) v(xdut.xamp.xg4.mid) v(xdut.xamp.xnr1.e) v(xdut.xamp.xnr2.e) v(xdut.xbias.rc) v(xdut.xbias.rep)
 + v(xdut.xbias.vbbi) v(xdut.xamp.xnr1.x) v(xdut.xamp.xnr2.x) v(xdut.pcas) v(xdut.xbias.vcd) v(xdut.xbias.vcf) v(xdut.xbias.vcfs) v(xdut.vbbs) v(xdut.xdet.bias) v(xdut.xdet.col)
@@ -30,11 +30,12 @@ foreach state on off
   tran 2n 2u
   let last = length(time) - 1
 
-  * replica and its source, 875 uA by design
+  * replica and its source, 8.75 x IREF by design
   let irep = -i(v.xdut.xbias.vloop)
   let final = 1e6 * irep[last]
   echo replica_ua_$state = $&final
-  let error = abs(final / 875 - 1) * 100
+  let design = 8.75e6 * @biref[i]
+  let error = abs(final / design - 1) * 100
   if error > replica_error_pct
     let replica_error_pct = error
   end
@@ -186,7 +187,7 @@ foreach state on off
     let vce_max_v = final
   end
 
-  let vce = v(xdut.vccf) - v(xdut.xdet.col)
+  let vce = v(xdut.vccd) - v(xdut.xdet.col)
   let final = vce[last]
   echo vce_det_load_$state = $&final
   if final > vce_max_v
@@ -200,7 +201,7 @@ foreach state on off
     let vce_max_v = final
   end
 
-  let vce = v(xdut.vccf) - v(xdut.xdet.colref)
+  let vce = v(xdut.vccd) - v(xdut.xdet.colref)
   let final = vce[last]
   echo vce_ref_load_$state = $&final
   if final > vce_max_v

@@ -18,9 +18,11 @@ riref iref 0 10meg
 
 * bias tee, from a clean supply equal to vdd
 vtee tee 0 dc {vdd}
+* vitee reads the IP's own current, without the block's charging.
 ltee tee teel 5.6u
-rtee teel rfout 0.5
-cblk rfout load 1u
+rtee teel teeo 0.5
+vitee teeo rfout dc 0
+cblk teeo load 1u
 
 * digital pins, driven through 1 kohm
 vnren nrs 0 dc {nren*vdd_d}

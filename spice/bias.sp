@@ -1,8 +1,8 @@
 * ------------------------------------------------------------
 * bias.sp  supply-filtered bias mirror from IREF
 * ------------------------------------------------------------
-.subckt bias vcc gnd iref nr_en_h vccf vcol vline vnf vbb vcas pcas pen
-+ ibd isg isn vsup vbbs nb1 nb2
+.subckt bias vcc gnd iref nr_en_h vccf vccd vcol vline vnf vbb vcas pcas pen
++ ibd isg isn vsup vsup_en vbbs nb1 nb2
 
 * ============================================================
 * supply filter and reference
@@ -31,6 +31,29 @@ xmnpc pc iref gnd gnd sg13_hv_nmos w=20u l=2u ng=2        ; 50 uA into the casco
 xmpg pg pg vccf vccf sg13_hv_pmos w=10u l=1u ng=2         ; unit, 10 uA per um
 
 * ============================================================
+* IREF present
+* ============================================================
+* Each supply domain reads IREF on its own level, so that a domain
+* that is up never takes its state from one that is not. absn and absc
+* are high without IREF, and every standby switch below hangs on them.
+* A weak pull-up loses to a 2.5 uA copy of IREF, so each flips near
+* 20 uA. absc's capacitor to vccf holds it high through a VCC ramp, so
+* the detector's supply opens only after the sink has pulled it down.
+xmipn absn iref gnd gnd sg13_hv_nmos w=1u l=2u ng=1        ; 2.5 uA
+xmipnu absn gnd vnf vnf sg13_hv_pmos w=0.5u l=20u ng=1     ; weak pull-up
+xmipni prsn absn gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+xmipnp prsn absn vnf vnf sg13_hv_pmos w=2u l=0.45u ng=1
+
+xmipc absc iref gnd gnd sg13_hv_nmos w=1u l=2u ng=1        ; 2.5 uA
+xmipcu absc gnd vccf vccf sg13_hv_pmos w=0.5u l=20u ng=1
+xcabsc absc vccf cap_cmim w=25.8u l=25.8u                 ; 1 pF, 0.4 us at 2.5 uA
+xmipci prsc absc gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+xmipcp prsc absc vccf vccf sg13_hv_pmos w=2u l=0.45u ng=1
+
+* standby levels of the references
+xmpgs pg prsc vccf vccf sg13_hv_pmos w=1u l=0.45u ng=1     ; pg to vccf without IREF
+
+* ============================================================
 * VBB from a replica gain cell
 * ============================================================
 * The replica is one emitter of the cell's cascode at the cells'
@@ -41,10 +64,10 @@ xmpg pg pg vccf vccf sg13_hv_pmos w=10u l=1u ng=2         ; unit, 10 uA per um
 * across it when the NR feeds pull vcol down at slow_cold. The
 * reference side holds xmpr at about 0.3 V of Vsd, near the low end of the
 * replica side's range, so the 8.75 ratio holds in both NR states.
-xmpr spr pr vcol vcol sg13_hv_pmos w=120u l=1u ng=12       ; unit, 100 uA, 0.83 uA per um
-xmprc pr pc spr spr sg13_hv_pmos w=120u l=0.5u ng=12       ; sets xmpr's Vsd, own well
+xmpr spr pr vcol vcol sg13_hv_pmos w=200u l=1u ng=20       ; unit, 100 uA, 0.5 uA per um
+xmprc pr pc spr spr sg13_hv_pmos w=200u l=0.5u ng=20       ; sets xmpr's Vsd, own well
 xmpc pc pc vcol vcol sg13_hv_pmos w=20u l=1u ng=2          ; 50 uA, about 0.3 V more Vsg than xmprc
-xmprep rep pr vcol vcol sg13_hv_pmos w=1050u l=1u ng=105   ; 875 uA, within 1.3% from 0.29 to 0.85 V of Vsd
+xmprep rep pr vcol vcol sg13_hv_pmos w=1760u l=1u ng=176   ; 875 uA, one finger over 8.75 for the reference side's lower Vsd
 xqrc repc vcas rc gnd npn13G2 Nx=1                         ; cascode at VCAS, as in the cell
 vloop repc rep dc 0                                        ; loop-gain probe, a wire on silicon
 xqr rc rb gnd gnd npn13G2 Nx=1                             ; replica of one CE emitter
@@ -59,17 +82,40 @@ xccomp2 rep gnd cap_cmim w=57.7u l=57.7u
 xccomp3 rep gnd cap_cmim w=57.7u l=57.7u
 xccomp4 rep gnd cap_cmim w=57.7u l=57.7u
 
-xqf vcf rep vbbi gnd npn13G2 Nx=1                          ; follower
-xrcf vccf vcf gnd rppd w=1u l=10.2u b=0 m=1                   ; 2.7 kohm, keeps the follower's Vce under 1.4 V
+* The followers' loads hang from the line's end (vline) with VCAS, so
+* that neither supply alone puts its whole voltage across a follower,
+* and their current stays out of R_TD and the replica's headroom. Each
+* switch sits behind its resistor, away from the line's RF. In standby
+* the switches open and the collectors are held at ground.
+xrcf vline vfr gnd rppd w=1u l=9u b=0 m=1                   ; 2.4 kohm, keeps the follower's Vce under 1.4 V
+xmfl vcf absn vfr vfr sg13_hv_pmos w=20u l=0.45u ng=2        ; load switch, about 300 ohm
+xmfld vcf absn gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+xqf vcf rep vbbi gnd npn13G2 Nx=4                          ; follower, wide for a low Vbe under the replica source
 xriso vbbi vbb gnd rsil w=1u l=26u b=0 m=1                 ; 200 ohm R_iso, about 5 mV of the cells' base current
 
 * VBB sense copy
 * The tester reads VBB through a second follower on the same base, so
 * that the charge of its 50 pF never leaves VBB. Read straight off VBB
 * through 9.1 kohm, that charge dipped VBB by 6 mV.
-xqfs vcfs rep vbbs gnd npn13G2 Nx=1                        ; copy of xqf
-xrcfs vccf vcfs gnd rppd w=1u l=10.2u b=0 m=1              ; 2.7 kohm, as xrcf
+xqfs vcfs rep vbbs gnd npn13G2 Nx=4                        ; copy of xqf
+xrcfs vline vfrs gnd rppd w=1u l=9u b=0 m=1                 ; 2.4 kohm, as xrcf
+xmfls vcfs absn vfrs vfrs sg13_hv_pmos w=20u l=0.45u ng=2
+xmflds vcfs absn gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 xmnfs vbbs iref gnd gnd sg13_hv_nmos w=70u l=2u ng=7       ; 175 uA, xqf's sink plus the cells' base current
+
+* standby and start-up
+* Without IREF the loop has no reference, so the references' gates go
+* to vcol and the replica's collector and VBB to ground, which cuts off
+* every cell. Starting, xmnrc is off while rep is low, so xmst takes
+* xmnr's current from pr until rep clears about 0.8 V.
+xmprs pr prsn vcol vcol sg13_hv_pmos w=1u l=0.45u ng=1
+xmpcs pc prsn vcol vcol sg13_hv_pmos w=1u l=0.45u ng=1
+xmreps rep absn gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
+xmvbbs vbbi absn gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
+xmvsbs vbbs absn gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+xmsti st rep gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
+xmstp st rep vnf vnf sg13_hv_pmos w=0.5u l=2u ng=1          ; weak, for a low threshold
+xmst pr st snr gnd sg13_hv_nmos w=1u l=0.45u ng=1
 
 * ============================================================
 * VCAS from the collector line's DC
@@ -78,10 +124,17 @@ xmnfs vbbs iref gnd gnd sg13_hv_nmos w=70u l=2u ng=7       ; 175 uA, xqf's sink 
 * devices of each cascode. The divider hangs from the line's end (vline)
 * ahead of R_TD: from vcol it followed the NR feeds' 3.3 mA through R_TD
 * and raised the CB devices' Vce by 0.13 V with NR on.
-xrct vline vcas gnd rppd w=1u l=8.3u b=0 m=1                ; 2.2 kohm, 2% across the 50 ohm termination at RF
+* In standby both ends of the divider open, and a 15 uA divider holds
+* VCAS so that the cells' middle nodes, a small Vbe under it, split the
+* line's DC between the two devices of each cascode.
+xmcsu vlsw absn vline vline sg13_hv_pmos w=20u l=0.45u ng=2  ; divider's top switch
+xrct vlsw vcas gnd rppd w=1u l=8.3u b=0 m=1                 ; 2.2 kohm, 2% across the 50 ohm termination at RF
 xqcd vcas vcas vcd gnd npn13G2 Nx=1                        ; tracks the cascode devices' Vbe
-xrcb vcd gnd gnd rppd w=1u l=30.5u b=0 m=1                 ; 8.0 kohm, 150 uA in the divider
+xrcb vcd vcdsw gnd rppd w=1u l=58u b=0 m=1                 ; 15 kohm, 100 uA in the divider
+xmcsd vcdsw prsn gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1     ; divider's bottom switch
 xccas vcas gnd cap_cmim w=57.7u l=57.7u                    ; 5 pF
+xrch1 vline vcas gnd rhigh w=0.5u l=24u b=0 m=1              ; hold divider, about 15 uA
+xrch2 vcas gnd gnd rhigh w=0.5u l=40u b=0 m=1
 
 * ============================================================
 * NR feed bias, gated by nr_en_h
@@ -97,9 +150,15 @@ xmswr topr gnd vnf vnf sg13_hv_pmos w=8u l=0.45u ng=2        ; switch replica, a
 xr1r topr xr gnd rppd w=1u l=9.2u b=0 m=1                   ; 2.4 kohm, 16 x r1
 xmcr pcr pcr xr xr sg13_lv_pmos w=3.75u l=0.35u ng=1        ; cascode replica
 
-* enable inverter
-xmninv nrb nr_en_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
-xmpinv nrb nr_en_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
+* enable gate
+* The enable logic runs on vnf, the domain that carries the feeds'
+* current, so that no VCC, no IREF or NR_EN low each turns NR off.
+xmnan1 nrb nr_en_h snan gnd sg13_hv_nmos w=2u l=0.45u ng=1
+xmnan2 snan prsn gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
+xmpan1 nrb nr_en_h vnf vnf sg13_hv_pmos w=4u l=0.45u ng=1
+xmpan2 nrb prsn vnf vnf sg13_hv_pmos w=4u l=0.45u ng=1
+xmnen en nrb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+xmpen en nrb vnf vnf sg13_hv_pmos w=2u l=0.45u ng=1
 
 * switches' gate ramps
 * The feeds' 3.2 mA must never step, because the collector line's kick
@@ -108,9 +167,9 @@ xmpinv nrb nr_en_h vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
 * 0.6 us, once nb has charged. Disabled, pen rises through 68 kohm and
 * the feeds are cut off within about 0.3 us, inside the test mode's
 * open period.
-xmpenu spu nr_en_h vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1
+xmpenu spu en vnf vnf sg13_hv_pmos w=1u l=0.45u ng=1
 xrpenu spu pen gnd rhigh w=0.5u l=21u b=0 m=1               ; 68 kohm
-xmpend pen nr_en_h spd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+xmpend pen en spd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 xmpends spd iref gnd gnd sg13_hv_nmos w=1u l=2u ng=1        ; 2.5 uA
 xcpen pen gnd cap_cmim w=36.5u l=36.5u                      ; 2 pF
 
@@ -124,13 +183,13 @@ xcpen pen gnd cap_cmim w=36.5u l=36.5u                      ; 2 pF
 * earlier in pen. pcas moves through 10 kohm, because a faster edge
 * dumped the cascodes' source charge on the collector at fast_cold.
 xmnp1 pon pen gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
-xmpp1 pon pen vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
+xmpp1 pon pen vnf vnf sg13_hv_pmos w=2u l=0.45u ng=1
 xmnpd pon pen spon gnd sg13_hv_nmos w=4u l=0.45u ng=1
 xmnpds spon nrb gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1
 xmnp2 poff pon gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
-xmpp2 poff pon vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
+xmpp2 poff pon vnf vnf sg13_hv_pmos w=2u l=0.45u ng=1
 xmpass pcs pon pcr gnd sg13_hv_nmos w=4u l=0.45u ng=1      ; passes pcr when enabled
-xmpassp pcs poff pcr vcc sg13_hv_pmos w=4u l=0.45u ng=1
+xmpassp pcs poff pcr vnf sg13_hv_pmos w=4u l=0.45u ng=1
 xrpcs pcs pcas gnd rppd w=1u l=38u b=0 m=1                  ; 10 kohm, pcas moves in about 35 ns
 xmoff pcs poff gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1      ; grounds pcas when disabled, so the cascodes' source falls with the collector
 xcpcas pcas vnf cap_cmim w=36.5u l=36.5u                    ; 2 pF to vnf
@@ -140,12 +199,12 @@ xcpcas pcas vnf cap_cmim w=36.5u l=36.5u                    ; 2 pF to vnf
 * 2 pF on disable, so nrd follows nr_en_h low about 0.4 us late, after
 * the feeds have cut off. Resistors set both this delay and pen's rise,
 * so the order holds at every corner and without IREF.
-xmhu hold nrb vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1
+xmhu hold nrb vnf vnf sg13_hv_pmos w=1u l=0.45u ng=1
 xmhs hold nrb shd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 xrhd shd gnd gnd rhigh w=0.5u l=78u b=0 m=1                  ; 255 kohm
 xchold hold gnd cap_cmim w=36.5u l=36.5u                     ; 2 pF
 xmnd nrd hold gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
-xmpd nrd hold vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
+xmpd nrd hold vnf vnf sg13_hv_pmos w=2u l=0.45u ng=1
 
 * NR base current share and off level
 * A copy of the replica source's reference gives each NR cell 4.6 uA
@@ -153,10 +212,10 @@ xmpd nrd hold vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
 * a weak sink holds nb at ground instead, so leakage into the collector
 * cannot bias the HBT when hot. Both follow the delayed disable, so the
 * HBTs still conduct while the feeds cut off.
-xmbc1 sbc1 pr vcol vcol sg13_hv_pmos w=5.5u l=1u ng=1        ; 4.6 uA, 0.83 uA per um as xmpr
+xmbc1 sbc1 pr vcol vcol sg13_hv_pmos w=9.2u l=1u ng=1        ; 4.6 uA, 0.5 uA per um as xmpr
 xmbs1 nb1 nrd sbc1 vcol sg13_hv_pmos w=1u l=0.45u ng=1       ; share on with NR
 xmbd1 nb1 nrd gnd gnd sg13_hv_nmos w=0.5u l=10u ng=1         ; about 10 uA to ground with NR off
-xmbc2 sbc2 pr vcol vcol sg13_hv_pmos w=5.5u l=1u ng=1
+xmbc2 sbc2 pr vcol vcol sg13_hv_pmos w=9.2u l=1u ng=1
 xmbs2 nb2 nrd sbc2 vcol sg13_hv_pmos w=1u l=0.45u ng=1
 xmbd2 nb2 nrd gnd gnd sg13_hv_nmos w=0.5u l=10u ng=1
 
@@ -168,7 +227,7 @@ xmpbd ibd pg vccf vccf sg13_hv_pmos w=1u l=1u ng=1         ; 10 uA into the dete
 * ISG copies the replica's source. Its cascode's gate sits on the VBB
 * copy, one Vbe under the replica's collector, so the copy's drain
 * follows the replica's and the copy loses headroom with it.
-xmsg ssg pr vcol vcol sg13_hv_pmos w=60u l=1u ng=6         ; replica current / 17.5
+xmsg ssg pr vcol vcol sg13_hv_pmos w=100u l=1u ng=10        ; replica current / 17.5
 xmsgc isg vbbs ssg ssg sg13_hv_pmos w=100u l=1u ng=10      ; Vsg near the copy follower's Vbe
 xrsg isg gnd gnd rppd w=1u l=26.7u b=0 m=1                 ; 7 kohm, 0.35 V at 50 uA
 
@@ -178,8 +237,14 @@ xr1s tops xs gnd rppd w=1u l=9.2u b=0 m=1                   ; 2.4 kohm, 16 x r1
 xmcs isn pcas xs xs sg13_lv_pmos w=3.75u l=0.35u ng=1       ; cascode copy
 xrsn isn gnd gnd rppd w=1u l=38u b=0 m=1                    ; 10 kohm, 0.5 us with the tester's 50 pF
 
+* VSUP draws only while the test mode selects it.
 xrsu1 vcc vsup gnd rppd w=1u l=9.5u b=0 m=1                ; 2.5 kohm, VCC / 2
-xrsu2 vsup gnd gnd rppd w=1u l=9.5u b=0 m=1
+xrsu2 vsup vsusw gnd rppd w=1u l=9.5u b=0 m=1
+xmsusw vsusw vsup_en gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2  ; about 100 ohm on
+
+* detector supply, open and grounded without IREF
+xmdsu vccd absc vccf vccf sg13_hv_pmos w=20u l=0.45u ng=2
+xmdsd vccd absc gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 
 * wire loads
 xwrep rep gnd cparasitic c=5f
@@ -203,4 +268,14 @@ xwhold hold gnd cparasitic c=3f
 xwnrd nrd gnd cparasitic c=5f
 xwnb1 nb1 gnd cparasitic c=10f
 xwnb2 nb2 gnd cparasitic c=10f
+xwabsn absn gnd cparasitic c=5f
+xwprsn prsn gnd cparasitic c=10f
+xwabsc absc gnd cparasitic c=3f
+xwprsc prsc gnd cparasitic c=3f
+xwen en gnd cparasitic c=3f
+xwst st gnd cparasitic c=2f
+xwvfr vfr gnd cparasitic c=3f
+xwvfrs vfrs gnd cparasitic c=3f
+xwvlsw vlsw gnd cparasitic c=3f
+xwvccd vccd gnd cparasitic c=10f
 .ends bias
