@@ -3,15 +3,9 @@
 # ------------------------------------------------------------
 import numpy as np
 
+from measure import stress
 from measure.wrdata import MeasureError, main, need, read
 
-HBTS = ("vce_g1_ce", "vce_g1_cb", "vce_g2_ce", "vce_g2_cb", "vce_g3_ce", "vce_g3_cb",
-        "vce_g4_ce", "vce_g4_cb", "vce_nr1", "vce_nr2", "vce_rep_cb", "vce_rep_ce",
-        "vce_vbb_follower", "vce_vbb_copy", "vce_vcas_diode", "vce_det_follower",
-        "vce_det_load", "vce_ref_follower", "vce_ref_load", "vce_det_stack_top",
-        "vce_det_stack_bottom")
-FEED_MOS = ("feed1_vgs", "feed1_vgd", "feed1_vds", "feed2_vgs", "feed2_vgd", "feed2_vds",
-            "feed_replica_vgs", "feed_copy_vgs", "feed_copy_vgd", "feed_copy_vds")
 CELLS = ("ic_nr1", "ic_nr2")
 
 BAND = 0.01       # of the enabled current
@@ -75,12 +69,7 @@ def measure(folder):
     rise, fall = edges(time, pin)
     end = time[-1]
 
-    figures = {}
-    for group, total in ((HBTS, "vce_max_v"), (FEED_MOS, "feed_lv_max_v")):
-        waves = need(columns, *group)
-        for name, wave in zip(group, waves):
-            figures[name] = float(np.abs(wave).max())
-        figures[total] = max(figures[name] for name in group)
+    figures = stress.maxima(stress.waves(folder, time))
 
     settle_on, settle_off = 0.0, 0.0
     for name, current in zip(CELLS, need(columns, *CELLS)):

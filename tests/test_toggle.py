@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import toggle
+from measure import stress, toggle
 from measure.wrdata import MeasureError
 
 ROOT = Path(__file__).parent.parent
@@ -31,18 +31,25 @@ def waves(taus=(TAU_ON, TAU_ON), time=None):
         at_fall = ENABLED * (1 - np.exp(-(FALL - RISE) / tau))
         off = at_fall * np.exp(-np.clip(time - FALL, 0, None) / TAU_OFF)
         columns[name] = np.where(time < FALL, on, off)
-    for index, name in enumerate(toggle.HBTS):
+    for index, name in enumerate(stress.HBT_NAMES):
         columns[name] = np.full_like(time, 1.0 + 0.01 * index)
-    for index, name in enumerate(toggle.FEED_MOS):
+    for index, name in enumerate(stress.FEED_NAMES):
         columns[name] = np.full_like(time, 0.5 + 0.01 * index)
     return columns
 
 
-def write(folder, columns):
-    names = list(columns)
+def write_table(path, columns, names):
     rows = np.column_stack([columns[name] for name in names])
     lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
-    (folder / "toggle.dat").write_text("\n".join(lines) + "\n")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write(folder, columns):
+    """The bench's own table and the stress table, as the deck writes them."""
+    shared = [name for name in stress.HBT_NAMES + stress.FEED_NAMES if name in columns]
+    own = [name for name in columns if name not in shared]
+    write_table(folder / "toggle.dat", columns, own)
+    write_table(folder / stress.TABLE, columns, ["time", *shared])
     return folder
 
 
@@ -108,7 +115,7 @@ def test_pin_that_never_moves_fails():
 # stress maxima and VBB
 # ============================================================
 def test_largest_stress_is_reported_whichever_device_has_it(tmp_path):
-    for device in (toggle.HBTS[0], toggle.HBTS[-1]):
+    for device in (stress.HBT_NAMES[0], stress.HBT_NAMES[-1]):
         columns = waves()
         spike = (columns["time"] > 4.1e-6) & (columns["time"] < 4.11e-6)
         columns[device] = np.where(spike, 2.4, columns[device])
