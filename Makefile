@@ -7,7 +7,7 @@ SIM     := $(BUILD)/sim
 TYPICAL := --corner tt --samples 0
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest density signoff calibrate crossings clean gds layout-png rtl datasheet model detector-transfer
+.PHONY: all test pytest density signoff calibrate crossings sequence clean gds layout-png rtl datasheet model detector-transfer
 
 GDS    := $(BUILD)/gds/gain_cell.gds $(BUILD)/gds/nr_cell.gds
 COSIM  := $(BUILD)/rtl/tolnar_seq_cosim.so
@@ -42,6 +42,14 @@ calibrate: $(BUILT)
 # ------------------------------------------------------------------
 crossings: $(BUILT)
 	$(PYTHON) crossings/run.py
+
+# ------------------------------------------------------------------
+# Supply orders, outside CI
+# ------------------------------------------------------------------
+# CI holds the orders that the sequence rows list; this runs every order
+# at every corner and writes doc/sequence.rst.
+sequence: $(BUILT)
+	$(PYTHON) sequence/run.py
 
 # ------------------------------------------------------------------
 # Model against the extracted core at every corner

@@ -35,10 +35,10 @@ KNOWN = re.compile(r"^(Not a sign-off\.|note:)")
 # ============================================================
 # one configuration at one corner
 # ============================================================
-def signoff_sim(config, benches, corner, folder, cores):
+def signoff_sim(config, benches, corner, folder, cores, at=()):
     folder.parent.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", config, *benches, "--corner", corner, "--samples", "0",
-               "-j", str(cores), "--out", str(folder)]
+               "-j", str(cores), "--out", str(folder), *(f"--at={setting}" for setting in at)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     folder.with_suffix(".log").write_text(done.stdout + done.stderr)
     return done
