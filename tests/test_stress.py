@@ -63,7 +63,7 @@ def test_benches_use_both_includes_or_neither():
             control = text.split(".control", 1)[1]
             assert ".include stress_write.inc" in control, deck.name
             assert ".include stress_save.inc" not in control, deck.name
-    assert users
+    assert users >= 3
 
 
 # ============================================================
