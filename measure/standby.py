@@ -10,7 +10,8 @@ from measure.wrdata import MeasureError, main, need, read
 SUPPLIES = ("i_vcc", "i_vdd", "i_tee")
 
 AVERAGE = 1e-6      # standby current averaged over the last microsecond of a hold
-DRIFT_UA = 0.2      # allowed change from the microsecond before
+DRIFT_UA = 0.2      # allowed change from the microsecond before, or
+DRIFT_SHARE = 1e-3  # this share of the reading, whichever is larger
 QUIET = 0.01        # share of IREF's swing that counts as the start of a ramp
 LATE = 10e-9        # holds are read this long before IREF's next ramp
 
@@ -51,7 +52,7 @@ def hold_current(time, wave, begin, end):
         raise MeasureError(f"a hold of {1e6 * (end - begin):g} us is too short to average")
     last = mean_between(time, wave, end - AVERAGE, end)
     earlier = mean_between(time, wave, end - 2 * AVERAGE, end - AVERAGE)
-    if abs(last - earlier) > DRIFT_UA * 1e-6:
+    if abs(last - earlier) > max(DRIFT_UA * 1e-6, DRIFT_SHARE * abs(last)):
         raise MeasureError(f"the standby current still moves at the end of a hold "
                            f"({1e6 * earlier:.4g} then {1e6 * last:.4g} uA): lengthen the hold")
     return last
