@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from crossings.run import literal, plain, read_output, signoff_sim, table  # noqa: E402
+from crossings.run import PRINTED, literal, plain, read_output, signoff_sim, table  # noqa: E402
 from measure.stress import FEED_NAMES, HBT_NAMES  # noqa: E402
 
 CONFIG = "signoff/tolnar.toml"
@@ -56,15 +56,19 @@ def label(order, iref_on):
     return f"order {order}, IREF {'present' if iref_on else 'absent'}"
 
 
-def figures_of(text):
-    return dict(pair.split("=", 1) for pair in text.split() if "=" in pair) if text else {}
+def figures_of(folder):
+    """Every figure that the run's post printed, at its full precision."""
+    logs = list((folder / "spec" / BENCH).glob("*/post.log"))
+    if len(logs) != 1:
+        return {}
+    return {match["name"]: match["value"] for match in PRINTED.finditer(logs[0].read_text())}
 
 
 def worst_device(figures, total, names):
     """The device whose pair sets a group's maximum."""
     if total not in figures:
         return ""
-    return next((name for name in names if name in figures and figures[name] == figures[total]), "")
+    return next((name for name in names if figures.get(name) == figures[total]), "")
 
 
 # ============================================================
@@ -76,7 +80,7 @@ def run_history(corner, order, iref_on, out):
     done = signoff_sim(CONFIG, [BENCH], corner, folder, 1, at=[f"order={order}", f"iref_on={iref_on}"])
     seconds = time.monotonic() - start
     printed, verdicts, failures = read_output(done, [BENCH], corner, folder)
-    figures = figures_of(printed[BENCH])
+    figures = figures_of(folder) if printed[BENCH] else {}
     kept = []
     for row, where, verdict in verdicts:
         missing = NOT_PRINTED.search(verdict)
