@@ -277,7 +277,7 @@ On a fresh machine two commands do all the set-up:
 
 `signoff sim signoff/tolnar.toml NAME --corner tt [--at vdd=2.625]` runs one bench at typical by hand.
 `make layout-png` redraws the cells' pictures, `make crossings` reruns the
-crossing corners, and `make calibrate` remakes the detector calibration in
+crossing corners, `make sequence` runs every supply order at every corner, and `make calibrate` remakes the detector calibration in
 `benches/detector_calibration.toml` (generated, committed).
 `make model` runs the model at the four corners, and `make datasheet`
 redraws `doc/img/sparam.png`, `bandwidth.png` and `noise.png` and writes
@@ -294,7 +294,8 @@ eight cores, of which the whole IP's sign-off run is nearly all.
 | `spice/` | One block a file: gain_cell, nr_cell, ind_q10, bias, detector, test_mux, level_shift, and the levels above (amplifier, tolnar) |
 | `layout/` | The klayout.db script that draws gain_cell and nr_cell into `build/gds/`, the current-density check and its table of paths, and the script for their pictures in `doc/img/` |
 | `crossings/` | The crossing corners, run outside CI by `make crossings` into `doc/crossings.rst` |
-| `benches/` | ngspice decks named as the specification's benches, the fixture and the detector calibration |
+| `sequence/` | Every supply order at every corner, run outside CI by `make sequence` into `doc/sequence.rst` |
+| `benches/` | ngspice decks named as the specification's benches, the fixture, the detector calibration and the stressed-device includes that `measure/stress.py` generates |
 | `measure/` | Measurements that the benches' post steps run |
 | `rtl/` | The test-mode sequencer and its wrapper for d_cosim |
 | `flow/` | The ORFS configuration, constraints and the script of the `flow` bench |
