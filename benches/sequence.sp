@@ -14,7 +14,7 @@ vorder order_level 0 dc {order}
 viref_on iref_on_level 0 dc {iref_on}
 
 .include stress_save.inc
-.save v(vcc) v(tee) v(ion) i(vtee) @cblk[i]
+.save v(vcc) v(tee) v(ion) i(vitee)
 + @q.xdut.xamp.xnr1.xq1.qnpn13g2[ic] @q.xdut.xamp.xnr2.xq1.qnpn13g2[ic]
 
 .control
@@ -105,9 +105,9 @@ tran 2n $&t_end
 let vcc = v(vcc)
 let tee = v(tee)
 let iref_level = v(ion)
-* The load's DC block charges through 50 ohm in about 50 us, so its
-* current is taken out of the tee's, which leaves the tee's current into RFOUT.
-let i_tee = -i(vtee) - @cblk[i]
+* The fixture's vitee reads the current into RFOUT. The tee source's
+* own current also charges the load's DC block for about 50 us.
+let i_tee = i(vitee)
 let ic_nr1 = @q.xdut.xamp.xnr1.xq1.qnpn13g2[ic]
 let ic_nr2 = @q.xdut.xamp.xnr2.xq1.qnpn13g2[ic]
 set wr_singlescale

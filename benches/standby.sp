@@ -10,7 +10,7 @@ rsrc rfin 0 50
 rload load 0 50
 
 .include stress_save.inc
-.save v(ion) i(vvcc) i(vvdd) i(vtee) @cblk[i]
+.save v(ion) i(vvcc) i(vvdd) i(vitee)
 
 .control
 let vcc_final = @vvcc[dc]
@@ -52,9 +52,9 @@ tran 10n $&t_end
 let iref_level = v(ion)
 let i_vcc = -i(vvcc)
 let i_vdd = -i(vvdd)
-* The load's DC block charges through 50 ohm in about 50 us, so its
-* current is taken out of the tee's, which leaves the tee's current into RFOUT.
-let i_tee = -i(vtee) - @cblk[i]
+* The fixture's vitee reads the current into RFOUT. The tee source's
+* own current also charges the load's DC block for about 50 us.
+let i_tee = i(vitee)
 set wr_singlescale
 set wr_vecnames
 wrdata standby.dat iref_level i_vcc i_vdd i_tee

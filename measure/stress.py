@@ -29,9 +29,9 @@ HBTS = (
     ("vce_vbb_copy",         "xdut.xbias.vcfs",     "xdut.vbbs"),
     ("vce_vcas_diode",       "xdut.vcas",           "xdut.xbias.vcd"),
     ("vce_det_follower",     "xdut.xdet.col",       "xdut.det"),
-    ("vce_det_load",         "xdut.vccf",           "xdut.xdet.col"),
+    ("vce_det_load",         "xdut.vccd",           "xdut.xdet.col"),
     ("vce_ref_follower",     "xdut.xdet.colref",    "xdut.detref"),
-    ("vce_ref_load",         "xdut.vccf",           "xdut.xdet.colref"),
+    ("vce_ref_load",         "xdut.vccd",           "xdut.xdet.colref"),
     ("vce_det_stack_top",    "xdut.xdet.bias",      "xdut.xdet.mid"),
     ("vce_det_stack_bottom", "xdut.xdet.mid",       "0"),
 )

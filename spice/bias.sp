@@ -20,11 +20,15 @@ xmnc pcr iref gnd gnd sg13_hv_nmos w=40u l=2u ng=4        ; 100 uA into the NR f
 xmnf vbbi iref gnd gnd sg13_hv_nmos w=60u l=2u ng=6       ; 150 uA, follower bias
 xmnr snr iref gnd gnd sg13_hv_nmos w=40u l=2u ng=4        ; 100 uA into the replica source's reference
 
-* The cascode holds xmnr's drain near the IREF diode's level, one Vgs
-* under the replica's collector. With pr on its drain it ran 2 to 3%
-* over the diode. Its gate on VCAS stalled the operating point at
-* slow_cold with NR off.
-xmnrc pr rep snr gnd sg13_hv_nmos w=20u l=0.5u ng=2
+* The cascode holds xmnr's drain at the IREF diode's level. Its gate
+* comes from a stack of the two devices' own Vgs, because on the
+* replica's collector it closed a positive loop through xmnr's output
+* conductance, which outweighed the collector's own at IREF 80 uA.
+xmnrc pr cbg snr gnd sg13_hv_nmos w=80u l=0.5u ng=8
+xmcbs scb absn vcol vcol sg13_hv_pmos w=1u l=0.45u ng=1      ; open in standby
+xrcbg scb cbg gnd rhigh w=0.5u l=50u b=0 m=1                 ; 160 kohm, about 5 uA, needs no start-up
+xmcb1 cbg cbg cbm gnd sg13_hv_nmos w=4u l=0.5u ng=1          ; xmnrc's density
+xmcb2 cbm cbm gnd gnd sg13_hv_nmos w=2u l=2u ng=1            ; the IREF diode's density
 xmnpc pc iref gnd gnd sg13_hv_nmos w=20u l=2u ng=2        ; 50 uA into the cascode gate
 
 * PMOS references
@@ -67,8 +71,10 @@ xmpgs pg prsc vccf vccf sg13_hv_pmos w=1u l=0.45u ng=1     ; pg to vccf without 
 xmpr spr pr vcol vcol sg13_hv_pmos w=200u l=1u ng=20       ; unit, 100 uA, 0.5 uA per um
 xmprc pr pc spr spr sg13_hv_pmos w=200u l=0.5u ng=20       ; sets xmpr's Vsd, own well
 xmpc pc pc vcol vcol sg13_hv_pmos w=20u l=1u ng=2          ; 50 uA, about 0.3 V more Vsg than xmprc
-xmprep rep pr vcol vcol sg13_hv_pmos w=1760u l=1u ng=176   ; 875 uA, one finger over 8.75 for the reference side's lower Vsd
-xqrc repc vcas rc gnd npn13G2 Nx=1                         ; cascode at VCAS, as in the cell
+xmprep rep pr vcol vcol sg13_hv_pmos w=1750u l=1u ng=175   ; 875 uA
+xqrc repc vcr rc gnd npn13G2 Nx=1                          ; cascode at VCAS, as in the cell
+xmvcr vcr absn vcas vcas sg13_hv_pmos w=4u l=0.45u ng=1      ; opens in standby, so that the grounded rep cannot clamp VCAS
+xmvcrd vcr absn gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 vloop repc rep dc 0                                        ; loop-gain probe, a wire on silicon
 xqr rc rb gnd gnd npn13G2 Nx=1                             ; replica of one CE emitter
 xrrb vbbi rb gnd rppd w=1u l=15.25u b=0 m=1                ; 4.0 kohm, 16 x (R_TG + R_iso), cancels the cells' base-current drop
@@ -87,7 +93,7 @@ xccomp4 rep gnd cap_cmim w=57.7u l=57.7u
 * and their current stays out of R_TD and the replica's headroom. Each
 * switch sits behind its resistor, away from the line's RF. In standby
 * the switches open and the collectors are held at ground.
-xrcf vline vfr gnd rppd w=1u l=9u b=0 m=1                   ; 2.4 kohm, keeps the follower's Vce under 1.4 V
+xrcf vline vfr gnd rppd w=1u l=9u b=0 m=1                   ; 2.4 kohm, follower's Vce 0.6 to 1.4 V in mission mode
 xmfl vcf absn vfr vfr sg13_hv_pmos w=20u l=0.45u ng=2        ; load switch, about 300 ohm
 xmfld vcf absn gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 xqf vcf rep vbbi gnd npn13G2 Nx=4                          ; follower, wide for a low Vbe under the replica source
@@ -106,13 +112,26 @@ xmnfs vbbs iref gnd gnd sg13_hv_nmos w=70u l=2u ng=7       ; 175 uA, xqf's sink 
 * standby and start-up
 * Without IREF the loop has no reference, so the references' gates go
 * to vcol and the replica's collector and VBB to ground, which cuts off
-* every cell. Starting, xmnrc is off while rep is low, so xmst takes
-* xmnr's current from pr until rep clears about 0.8 V.
+* every cell. Starting, xmst takes xmnr's current from pr until rep
+* clears about 0.8 V.
 xmprs pr prsn vcol vcol sg13_hv_pmos w=1u l=0.45u ng=1
 xmpcs pc prsn vcol vcol sg13_hv_pmos w=1u l=0.45u ng=1
-xmreps rep absn gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
-xmvbbs vbbi absn gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
-xmvsbs vbbs absn gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+xmreps rep absd gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
+xmvbbs vbbi absd gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
+xmvsbs vbbs absd gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+
+* The pull-downs act about 0.5 us after IREF goes and release at once.
+* VCAS falls to its hold level first, so the cells' middle nodes end
+* at the same level as after a supply ramp and never stay stranded
+* high on a cut-off cascode.
+xmadu sdu prsn vnf vnf sg13_hv_pmos w=1u l=0.45u ng=1
+xradu sdu dly gnd rhigh w=0.5u l=120u b=0 m=1                  ; 390 kohm
+xmadd dly prsn gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+xcdly dly gnd cap_cmim w=36.5u l=36.5u                        ; 2 pF
+xmadi1 dlyb dly gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+xmadp1 dlyb dly vnf vnf sg13_hv_pmos w=2u l=0.45u ng=1
+xmadi2 absd dlyb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+xmadp2 absd dlyb vnf vnf sg13_hv_pmos w=2u l=0.45u ng=1
 xmsti st rep gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
 xmstp st rep vnf vnf sg13_hv_pmos w=0.5u l=2u ng=1          ; weak, for a low threshold
 xmst pr st snr gnd sg13_hv_nmos w=1u l=0.45u ng=1
@@ -135,6 +154,8 @@ xmcsd vcdsw prsn gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1     ; divider's bottom 
 xccas vcas gnd cap_cmim w=57.7u l=57.7u                    ; 5 pF
 xrch1 vline vcas gnd rhigh w=0.5u l=24u b=0 m=1              ; hold divider, about 15 uA
 xrch2 vcas gnd gnd rhigh w=0.5u l=40u b=0 m=1
+xcch1 vcol vcas cap_cmim w=57.7u l=57.7u                    ; 10 pF against xccas's 5 pF, so VCAS
+xcch2 vcol vcas cap_cmim w=57.7u l=57.7u                    ; starts near its split on a fast ramp
 
 * ============================================================
 * NR feed bias, gated by nr_en_h
@@ -171,7 +192,7 @@ xmpenu spu en vnf vnf sg13_hv_pmos w=1u l=0.45u ng=1
 xrpenu spu pen gnd rhigh w=0.5u l=21u b=0 m=1               ; 68 kohm
 xmpend pen en spd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 xmpends spd iref gnd gnd sg13_hv_nmos w=1u l=2u ng=1        ; 2.5 uA
-xcpen pen gnd cap_cmim w=36.5u l=36.5u                      ; 2 pF
+xcpen pen vnf cap_cmim w=36.5u l=36.5u                      ; 2 pF to vnf, so that pen rises with it on a supply ramp
 
 * feed cascode gate, from pen
 * pcas is released and grounded while pen crosses about 1.2 V, where the
@@ -183,13 +204,18 @@ xcpen pen gnd cap_cmim w=36.5u l=36.5u                      ; 2 pF
 * earlier in pen. pcas moves through 10 kohm, because a faster edge
 * dumped the cascodes' source charge on the collector at fast_cold.
 xmnp1 pon pen gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
-xmpp1 pon pen vnf vnf sg13_hv_pmos w=2u l=0.45u ng=1
+xmpp1 pon pen vnf vnf sg13_hv_pmos w=4u l=0.45u ng=1          ; threshold a little higher than on VCC, so pcas leads the switches
 xmnpd pon pen spon gnd sg13_hv_nmos w=4u l=0.45u ng=1
 xmnpds spon nrb gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1
 xmnp2 poff pon gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 xmpp2 poff pon vnf vnf sg13_hv_pmos w=2u l=0.45u ng=1
-xmpass pcs pon pcr gnd sg13_hv_nmos w=4u l=0.45u ng=1      ; passes pcr when enabled
-xmpassp pcs poff pcr vnf sg13_hv_pmos w=4u l=0.45u ng=1
+* Without IREF the replica's current falls with it and pcr rises, and a
+* cascode with little current leaves its source near vnf while the
+* collector falls. So pcr is cut off once IREF is missing, pcas holds
+* on its 2 pF, and the feeds turn off in the enable's own order.
+xmpassi pcri absn pcr pcr sg13_hv_pmos w=8u l=0.45u ng=1     ; opens without IREF, own well
+xmpass pcs pon pcri gnd sg13_hv_nmos w=4u l=0.45u ng=1     ; passes pcr when enabled
+xmpassp pcs poff pcri vnf sg13_hv_pmos w=4u l=0.45u ng=1
 xrpcs pcs pcas gnd rppd w=1u l=38u b=0 m=1                  ; 10 kohm, pcas moves in about 35 ns
 xmoff pcs poff gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1      ; grounds pcas when disabled, so the cascodes' source falls with the collector
 xcpcas pcas vnf cap_cmim w=36.5u l=36.5u                    ; 2 pF to vnf
@@ -274,6 +300,15 @@ xwabsc absc gnd cparasitic c=3f
 xwprsc prsc gnd cparasitic c=3f
 xwen en gnd cparasitic c=3f
 xwst st gnd cparasitic c=2f
+xwcbg cbg gnd cparasitic c=3f
+xwvcr vcr gnd cparasitic c=3f
+xwpcri pcri gnd cparasitic c=3f
+xwsdu sdu gnd cparasitic c=2f
+xwdly dly gnd cparasitic c=3f
+xwdlyb dlyb gnd cparasitic c=2f
+xwabsd absd gnd cparasitic c=5f
+xwscb scb gnd cparasitic c=2f
+xwcbm cbm gnd cparasitic c=2f
 xwvfr vfr gnd cparasitic c=3f
 xwvfrs vfrs gnd cparasitic c=3f
 xwvlsw vlsw gnd cparasitic c=3f

@@ -29,6 +29,7 @@ xcs1 tap gnd cap_cmim w=5.8u l=5.8u                     ; 51 fF, base node ratio
 xq1 col tap det gnd npn13G2 Nx=2                        ; 40 uA, Nx 2 halves gm RE and its corner spread
 xqc1 vccf vccf col gnd npn13G2 Nx=1                     ; diode load, Vce stays under 1.4 V at any current
 xcc1 col gnd cap_cmim w=25.8u l=25.8u                   ; 1 pF, returns the RF collector current
+xrd1 col vccf gnd rhigh w=0.5u l=100u b=0 m=1           ; 320 kohm, empties col when the supply opens
 xch1 det gnd cap_cmim w=54.7u l=54.7u                   ; 4.5 pF hold, 2.8 ns with re at 40 uA
 
 * A resistor collector load would saturate the follower while it sources
@@ -43,6 +44,7 @@ xcs2 tapref gnd cap_cmim w=5.8u l=5.8u
 xq2 colref tapref detref gnd npn13G2 Nx=2
 xqc2 vccf vccf colref gnd npn13G2 Nx=1
 xcc2 colref gnd cap_cmim w=25.8u l=25.8u
+xrd2 colref vccf gnd rhigh w=0.5u l=100u b=0 m=1
 xch2 detref gnd cap_cmim w=54.7u l=54.7u
 
 * wire loads
