@@ -408,3 +408,57 @@ After the fix the largest Vce is the CB devices' steady level, and the
 NR HBTs read 0.91 to 1.26 V. NR settles within 1% of its enabled
 current 0.20 to 0.32 us after the disable edge. VBB moves most about
 0.1 us after the disable edge, while pcas falls.
+
+21. Standby split held by the replica
+-------------------------------------
+
+The first standby circuit grounded the replica's collector and held
+VCAS at about 1.64 V from a 15 uA divider. The replica cascode's base
+sits on VCAS, so its base-collector junction conducted into the
+grounded collector and clamped VCAS near 0.75 V, and the CB devices
+read 1.95 V in standby at tt (``signoff sim signoff/tolnar.toml
+standby``, extracted cells). The cascode's base now reaches VCAS
+through a switch that opens in standby.
+
+After mission mode the cells' middle nodes then stayed stranded at
+2.1 V on cut-off cascodes, because VBB fell while VCAS still sat at its
+mission level (fast_cold, CE devices 2.17 V for the whole second hold).
+VBB and the replica's collector are now grounded about 0.5 us after
+IREF goes, once VCAS has fallen to its hold, so both histories end at
+the same split.
+
+22. Positive loop through the reference cascode
+-----------------------------------------------
+
+The IREF-range dc runs lowered the replica's collector (Nx 4
+followers), which brought xmnr toward triode. The cascode xmnrc had
+its gate on that collector, so xmnr's output conductance, mirrored 8.75
+times, closed a positive loop at the replica's collector. At IREF 80 uA
+the loop-gain bench read a phase of -180 degrees at 1 Hz at tt,
+slow_hot and fast_cold (``signoff sim signoff/tolnar.toml vbb_loop
+--at iref=80u``). xmnrc's gate now comes from a stack of its own Vgs
+and the IREF diode's, fed by 160 kohm from vcol. A first stack fed
+from pr had a second, dead operating point and the operating point
+failed at every corner. The margin now reads 81 to 89 degrees from 80
+to 120 uA.
+
+23. Follower loads in the replica's headroom
+--------------------------------------------
+
+Moving the VBB followers' loads from VCCF to vcol put their 0.33 mA
+through R_TD. vcol fell by about 16 mV and the replica ran 1.56% low at
+slow_cold, 2.375 V (it was 1.23%), and 4.2% low at IREF 120 uA. The
+loads now hang from vline, each behind its own switch so that no
+switch sits on the line's RF, the source is 1750/1 um and the followers
+Nx 4. The replica reads within 2% at 80 to 120 uA.
+
+24. Feeds conducting on a fast supply ramp
+------------------------------------------
+
+On a 10 ns ramp of every supply pen's 2 pF to ground held the switches'
+gates low, so the feeds conducted before the enable gate had an
+output. The feed cascodes read 1.9 V and the NR HBTs 2.1 V for about
+0.1 us at tt (``signoff sim signoff/tolnar.toml sequence``, order 3).
+pen's capacitor now returns to vnf, so pen rises with it. VCAS rose
+through 49 kohm on 5 pF after such a ramp, and a 10 pF capacitor from
+vcol now starts it near its split.

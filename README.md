@@ -52,13 +52,13 @@ The ports are listed below.
 |---|---|---|---|
 | RFIN | RF in | 50 ohm | AC-coupled by C_IN (10 pF) |
 | RFOUT | RF out | 50 ohm | DC feed from the bench bias tee at the supply voltage |
-| VCC | supply | 2.375 to 2.625 V | Bias, NR, detector, mux, level shifters |
+| VCC | supply | 2.375 to 2.625 V | Bias reference, detector, mux, level shifters; may rise before or after the bias tee |
 | VDD | supply | 1.08 to 1.32 V | Sequencer and level-shifter inputs |
 | GND | ground | 0 V | Common and substrate |
-| IREF | bias in | 100 uA | Sourced by the bench, 0.92 V on the pin at typical |
+| IREF | bias in | 100 uA, 80 to 120 uA | Sourced by the bench, 0.92 V on the pin at typical; 0 puts the IP in standby |
 | TEST | analog out | 0 to VCC | Open in mission mode, for a tester of 1 Mohm and 50 pF |
 | TCK, TMODE, RST_N | digital in | VDD | Tester clock (2 MHz at most), test mode, asynchronous reset |
-| NR_EN | digital in | VDD | NR enable while TMODE is low |
+| NR_EN | digital in | VDD | NR enable while TMODE is low: wideband (1) or low noise (0); NR stays off without IREF or VCC |
 
 ## 3. Results
 
