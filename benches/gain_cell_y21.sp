@@ -12,7 +12,7 @@ TOLNAR gain cell transadmittance at 22 GHz
 vvcc vcc 0 dc {vdd}
 biref 0 iref i=100u*max(0, 1 - exp((v(iref) - 1.5)/0.02))
 riref iref 0 10meg
-xbias vcc 0 iref 0 vccf vccd vcol tee vnf vbb vcas pcas pen 0 isg isn vsup 0 vbbs nb1 nb2 bias
+xbias vcc 0 iref 0 vccf vccd vcol tee vnf vbb vcas pcas pen 0 isg isn vsup vbbs nb1 nb2 bias
 
 * collector termination and bias tee, both from the tee voltage
 vtee tee 0 dc {vdd}

@@ -2,7 +2,7 @@
 * bias.sp  supply-filtered bias mirror from IREF
 * ------------------------------------------------------------
 .subckt bias vcc gnd iref nr_en_h vccf vccd vcol vline vnf vbb vcas pcas pen
-+ ibd isg isn vsup vsup_en vbbs nb1 nb2
++ ibd isg isn vsup vbbs nb1 nb2
 
 * ============================================================
 * supply filter and reference
@@ -146,13 +146,13 @@ xmst pr st snr gnd sg13_hv_nmos w=1u l=0.45u ng=1
 * In standby both ends of the divider open, and a 15 uA divider holds
 * VCAS so that the cells' middle nodes, a small Vbe under it, split the
 * line's DC between the two devices of each cascode.
-xmcsu vlsw absn vline vline sg13_hv_pmos w=20u l=0.45u ng=2  ; divider's top switch
-xrct vlsw vcas gnd rppd w=1u l=8.3u b=0 m=1                 ; 2.2 kohm, 2% across the 50 ohm termination at RF
+xrct vline vlsw gnd rppd w=1u l=8.3u b=0 m=1                ; 2.2 kohm, 2% across the 50 ohm termination at RF
+xmcsu vcas absn vlsw vlsw sg13_hv_pmos w=20u l=0.45u ng=2    ; divider's top switch, behind xrct so that its well stays off the line's end
 xqcd vcas vcas vcd gnd npn13G2 Nx=1                        ; tracks the cascode devices' Vbe
 xrcb vcd vcdsw gnd rppd w=1u l=58u b=0 m=1                 ; 15 kohm, 100 uA in the divider
 xmcsd vcdsw prsn gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1     ; divider's bottom switch
 xccas vcas gnd cap_cmim w=57.7u l=57.7u                    ; 5 pF
-xrch1 vline vcas gnd rhigh w=0.5u l=24u b=0 m=1              ; hold divider, about 15 uA
+xrch1 vcol vcas gnd rhigh w=0.5u l=24u b=0 m=1              ; hold divider, about 15 uA
 xrch2 vcas gnd gnd rhigh w=0.5u l=40u b=0 m=1
 xcch1 vcol vcas cap_cmim w=57.7u l=57.7u                    ; 10 pF against xccas's 5 pF, so VCAS
 xcch2 vcol vcas cap_cmim w=57.7u l=57.7u                    ; starts near its split on a fast ramp
@@ -212,8 +212,11 @@ xmpp2 poff pon vnf vnf sg13_hv_pmos w=2u l=0.45u ng=1
 * Without IREF the replica's current falls with it and pcr rises, and a
 * cascode with little current leaves its source near vnf while the
 * collector falls. So pcr is cut off once IREF is missing, pcas holds
-* on its 2 pF, and the feeds turn off in the enable's own order.
+* on its 2 pF, and the feeds turn off in the enable's own order. The
+* cut is a full transmission gate: the PMOS alone, with pcr near 0.6 V
+* at slow_hot, sat under its threshold and charged pcas over 5 us.
 xmpassi pcri absn pcr pcr sg13_hv_pmos w=8u l=0.45u ng=1     ; opens without IREF, own well
+xmpassin pcri prsn pcr gnd sg13_hv_nmos w=4u l=0.45u ng=1    ; its NMOS half, for pcr near 0.6 V at slow_hot
 xmpass pcs pon pcri gnd sg13_hv_nmos w=4u l=0.45u ng=1     ; passes pcr when enabled
 xmpassp pcs poff pcri vnf sg13_hv_pmos w=4u l=0.45u ng=1
 xrpcs pcs pcas gnd rppd w=1u l=38u b=0 m=1                  ; 10 kohm, pcas moves in about 35 ns
@@ -263,10 +266,12 @@ xr1s tops xs gnd rppd w=1u l=9.2u b=0 m=1                   ; 2.4 kohm, 16 x r1
 xmcs isn pcas xs xs sg13_lv_pmos w=3.75u l=0.35u ng=1       ; cascode copy
 xrsn isn gnd gnd rppd w=1u l=38u b=0 m=1                    ; 10 kohm, 0.5 us with the tester's 50 pF
 
-* VSUP draws only while the test mode selects it.
+* VSUP's divider is cut off in standby, like every other DC path from
+* VCC; in mission and test modes it draws its 0.5 mA as the tester's
+* reference expects, so that selecting it moves nothing.
 xrsu1 vcc vsup gnd rppd w=1u l=9.5u b=0 m=1                ; 2.5 kohm, VCC / 2
 xrsu2 vsup vsusw gnd rppd w=1u l=9.5u b=0 m=1
-xmsusw vsusw vsup_en gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2  ; about 100 ohm on
+xmsusw vsusw prsc gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2  ; about 100 ohm on
 
 * detector supply, open and grounded without IREF
 xmdsu vccd absc vccf vccf sg13_hv_pmos w=20u l=0.45u ng=2

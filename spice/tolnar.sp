@@ -31,7 +31,7 @@
 xamp rfin rfout vbb vcas vcol vline vnf pcas pen n1 n2 gnd amplifier
 
 * bias and detector
-xbias vcc gnd iref nr_en_h vccf vccd vcol vline vnf vbb vcas pcas pen ibd isg isn vsup s5 vbbs n1 n2 bias
+xbias vcc gnd iref nr_en_h vccf vccd vcol vline vnf vbb vcas pcas pen ibd isg isn vsup vbbs n1 n2 bias
 xdet rfout det detref vccd ibd isd gnd detector
 
 * NR enable

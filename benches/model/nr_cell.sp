@@ -23,7 +23,7 @@ xrtd tee vcol 0 rsil w=4u l=26u b=0 m=1
 xctd vcol 0 cap_cmim w=57.7u l=57.7u
 
 * bias as in the amplifier, its other outputs at their loads
-xbias vcc 0 iref nr_en_h vccf vccd vcol tee vnf vbb vcas pcas pen ibd isg isn vsup 0 vbbs nb nb2 bias
+xbias vcc 0 iref nr_en_h vccf vccd vcol tee vnf vbb vcas pcas pen ibd isg isn vsup vbbs nb nb2 bias
 
 * ============================================================
 * cell under test and its twin on the same feed supply
