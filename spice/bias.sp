@@ -94,10 +94,19 @@ xccomp4 rep gnd cap_cmim w=57.7u l=57.7u
 * switch sits behind its resistor, away from the line's RF. In standby
 * the switches open and the collectors are held at ground.
 xrcf vline vfr gnd rppd w=1u l=9u b=0 m=1                   ; 2.4 kohm, follower's Vce 0.6 to 1.4 V in mission mode
-xmfl vcf absn vfr vfr sg13_hv_pmos w=20u l=0.45u ng=2        ; load switch, about 300 ohm
+xmfl vfm absn vfr vfr sg13_hv_pmos w=40u l=0.45u ng=4        ; load switch, two in series, about 300 ohm
+xmflu vcf repd vfm vfm sg13_hv_pmos w=40u l=0.45u ng=4
 xmfld vcf absn gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 xqf vcf rep vbbi gnd npn13G2 Nx=4                          ; follower, wide for a low Vbe under the replica source
 xriso vbbi vbb gnd rsil w=1u l=26u b=0 m=1                 ; 200 ohm R_iso, about 5 mV of the cells' base current
+
+* The second switch waits for the replica. On a 10 ns ramp with IREF
+* present the line reached 1.4 V before rep left ground, and the
+* followers, still cut off, carried the whole line until then. repd is
+* st delayed by about 0.2 us, and its capacitor to vcol holds the
+* switches open while the line rises, so the loads follow rep.
+xrrepd st repd gnd rhigh w=0.5u l=62u b=0 m=1                 ; 200 kohm
+xcrepd repd vcol cap_cmim w=25.8u l=25.8u                    ; 1 pF
 
 * VBB sense copy
 * The tester reads VBB through a second follower on the same base, so
@@ -105,7 +114,8 @@ xriso vbbi vbb gnd rsil w=1u l=26u b=0 m=1                 ; 200 ohm R_iso, abou
 * through 9.1 kohm, that charge dipped VBB by 6 mV.
 xqfs vcfs rep vbbs gnd npn13G2 Nx=4                        ; copy of xqf
 xrcfs vline vfrs gnd rppd w=1u l=9u b=0 m=1                 ; 2.4 kohm, as xrcf
-xmfls vcfs absn vfrs vfrs sg13_hv_pmos w=20u l=0.45u ng=2
+xmfls vfms absn vfrs vfrs sg13_hv_pmos w=40u l=0.45u ng=4
+xmflus vcfs repd vfms vfms sg13_hv_pmos w=40u l=0.45u ng=4
 xmflds vcfs absn gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 xmnfs vbbs iref gnd gnd sg13_hv_nmos w=70u l=2u ng=7       ; 175 uA, xqf's sink plus the cells' base current
 
@@ -151,9 +161,26 @@ xmcsu vcas absn vlsw vlsw sg13_hv_pmos w=20u l=0.45u ng=2    ; divider's top swi
 xqcd vcas vcas vcd gnd npn13G2 Nx=1                        ; tracks the cascode devices' Vbe
 xrcb vcd vcdsw gnd rppd w=1u l=58u b=0 m=1                 ; 15 kohm, 100 uA in the divider
 xmcsd vcdsw prsn gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1     ; divider's bottom switch
+
+* supply-ramp kick
+* A ramp of the line turns on the divider's top and a bottom of its own
+* for about a microsecond. On its hold divider alone VCAS lagged the
+* line by 1.5 us under the cells' 8 pF, and the cells' middle nodes,
+* charged only through the CB devices' junctions, left 1.6 to 1.8 V
+* across the CB devices. Nothing draws current once the line is up.
+xckp vcol kick cap_cmim w=36.5u l=36.5u                      ; 2 pF
+xrkp kick gnd gnd rhigh w=0.5u l=308u b=0 m=1                  ; 1 Mohm, 2 us, so a 1 us ramp still lifts kick over half the line
+xmki1 kickb kick gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+xmkp1 kickb kick vcol vcol sg13_hv_pmos w=2u l=0.45u ng=1
+xmki2 kickp kickb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+xmkp2 kickp kickb vcol vcol sg13_hv_pmos w=2u l=0.45u ng=1
+xmcsuk vcas kickb vlsw vlsw sg13_hv_pmos w=20u l=0.45u ng=2    ; top switch during the kick
+xrkd vcas kickd gnd rppd w=1u l=21.8u b=0 m=1                  ; 5.8 kohm, VCAS at 0.70 of the line during the kick
+xmcsdk kickd kickp kicks gnd sg13_hv_nmos w=10u l=0.45u ng=1   ; bottom switch during the kick
+xmcsda kicks absn gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1      ; only without IREF, where the main divider is off
 xccas vcas gnd cap_cmim w=57.7u l=57.7u                    ; 5 pF
-xrch1 vcol vcas gnd rhigh w=0.5u l=24u b=0 m=1              ; hold divider, about 15 uA
-xrch2 vcas gnd gnd rhigh w=0.5u l=40u b=0 m=1
+xrch1 vcol vcas gnd rhigh w=0.5u l=22.4u b=0 m=1            ; hold divider, about 15 uA, 0.65 of the line
+xrch2 vcas gnd gnd rhigh w=0.5u l=41.6u b=0 m=1
 xcch1 vcol vcas cap_cmim w=57.7u l=57.7u                    ; 10 pF against xccas's 5 pF, so VCAS
 xcch2 vcol vcas cap_cmim w=57.7u l=57.7u                    ; starts near its split on a fast ramp
 
@@ -316,6 +343,14 @@ xwscb scb gnd cparasitic c=2f
 xwcbm cbm gnd cparasitic c=2f
 xwvfr vfr gnd cparasitic c=3f
 xwvfrs vfrs gnd cparasitic c=3f
+xwvfm vfm gnd cparasitic c=3f
+xwvfms vfms gnd cparasitic c=3f
+xwrepd repd gnd cparasitic c=2f
 xwvlsw vlsw gnd cparasitic c=3f
+xwkick kick gnd cparasitic c=3f
+xwkickb kickb gnd cparasitic c=3f
+xwkickd kickd gnd cparasitic c=3f
+xwkickp kickp gnd cparasitic c=3f
+xwkicks kicks gnd cparasitic c=2f
 xwvccd vccd gnd cparasitic c=10f
 .ends bias
