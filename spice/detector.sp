@@ -47,6 +47,15 @@ xcc2 colref gnd cap_cmim w=25.8u l=25.8u
 xrd2 colref vccf gnd rhigh w=0.5u l=100u b=0 m=1
 xch2 detref gnd cap_cmim w=54.7u l=54.7u
 
+* start-up
+* xmst drives bias from the supply until ibd arrives, because the supply
+* opens ahead of ibd and the collectors rise with it. xmss, a quarter of
+* xmp0, then pulls start to vccf, so the path draws nothing in standby or
+* in mission mode.
+xmss start pgate vccf vccf sg13_hv_pmos w=1u l=2u ng=1   ; quarter unit
+xmst bias start vccf vccf sg13_hv_pmos w=2u l=0.45u ng=1 ; short, keeps bias ahead of a 10 ns ramp
+xcst start gnd cap_cmim w=7u l=7u                        ; 75 fF, so start stays low as vccf rises
+
 * wire loads
 xwo rfout gnd cparasitic c=1f
 xwt1 tap gnd cparasitic c=2f
@@ -60,4 +69,5 @@ xwm mid gnd cparasitic c=1f
 xwi ibd gnd cparasitic c=2f
 xwp pgate gnd cparasitic c=2f
 xws isd gnd cparasitic c=2f
+xwst start gnd cparasitic c=2f
 .ends detector
