@@ -462,3 +462,70 @@ output. The feed cascodes read 1.9 V and the NR HBTs 2.1 V for about
 pen's capacitor now returns to vnf, so pen rises with it. VCAS rose
 through 49 kohm on 5 pF after such a ramp, and a 10 pF capacitor from
 vcol now starts it near its split.
+
+25. A switch's well on the line's end
+-------------------------------------
+
+The VCAS divider's top switch sat between vline and its 2.2 kohm
+resistor, so the switch's n-well hung on the output line's
+termination. Both -3 dB edges fell by about 2.4 GHz, and nr_edge_on
+read 92.7 GHz at tt against 94 (``signoff sim signoff/tolnar.toml
+bandwidth --corner tt``). The switch now sits behind the resistor, and
+the hold divider hangs from vcol. The edge reads 95.3 GHz with NR on.
+
+26. A PMOS pass gate under its threshold
+----------------------------------------
+
+The switch that cuts pcr from pcas without IREF was a lone PMOS. At
+slow_hot and 2.375 V pcr sits near 0.6 V, under the PMOS's threshold
+with its gate at ground, so pcas charged through leakage and the NR
+cells settled 5.9 us after a supply ramp (row nr_startup, at most
+3 us). An NMOS in parallel, gated by prsn, makes it a transmission
+gate, and the row reads 2.1 to 2.4 us.
+
+27. VSUP's reference lost by gating its divider
+-----------------------------------------------
+
+VSUP's divider was switched by the test mux's select, to save its
+0.5 mA in standby. The test-mode bench reads each node just before its
+select opens, so it saw VSUP at VCC with the divider off, and
+test_mode counted one step error at every corner. The divider is now
+cut by the IREF-present level, as every other standby path, and draws
+its current in mission and test modes.
+
+28. VCAS behind the cells' decoupling
+-------------------------------------
+
+After a supply ramp with IREF absent VCAS rose through the 49 kohm hold
+divider onto its own 5 pF and the cells' 8 pF at the cascode bases,
+1.5 us behind the line. The 10 pF from vcol of note 24 set only 0.43 of
+the line at the first instant. The cells' middle nodes, charged only
+through the CB junctions, lagged further, and the CB devices read 1.56
+to 1.77 V (sequence bench, orders 1 to 3 with IREF absent). A
+high-pass from vcol now turns on the divider's top and a 5.8 kohm
+bottom of its own for about a microsecond after each ramp of the line,
+and the worst HBT reads 1.45 V (slow_cold, 10 ns ramp).
+
+29. Follower loads ahead of the replica
+---------------------------------------
+
+With IREF present, the line rose to 1.4 V within 0.1 us of a 10 ns
+ramp, while the replica's collector was still at ground. The VBB
+followers, cut off, carried the whole line across them (1.55 V at tt).
+A second switch in each load now waits for st, the replica's start-up
+level, through 200 kohm onto 1 pF returned to vcol, so the switch is
+held open while the line rises and the followers read 1.01 V.
+
+30. Standby entered by removing IREF
+------------------------------------
+
+The standby bench removes IREF in 100 ns after mission mode. The bias
+follows IREF down within the edge, while the IREF-present gate, with its
+weak pull-up, acts 0.15 to 0.2 us later. By then the line's current has
+dropped and the tee has lifted the line, the cells' middle nodes have
+risen on a VCAS still at its mission level (CE devices 1.8 V at tt),
+the VBB followers' emitters have fallen under their loads (2.2 V), and
+with NR enabled pcas has followed pcr up and cut the feed cascodes
+while their switches still conduct (2.5 V on the thin-oxide copy, 2.36 V
+on the NR HBTs). Three attempts and the analysis are in
+``doc/attempts/standby_removal.rst``. The rows stay pending.
