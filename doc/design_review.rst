@@ -127,17 +127,19 @@ with the runs of ``signoff run signoff/tolnar.toml`` that cover them.
                                                                   datasheet                                                 low_noise_k, low_noise_delta, low_noise_nf at 5.0
                                                                                                                             dB and low_noise_power)
    F10  major    With IREF at 0 the bias has no defined state,    Two IREF-present gates (absn on vnf, absc on vccf) flip   standby bench (supply ramp with IREF at 0, return,
-                 and the dividers stay on (0.7 mA at typical)     near 37 uA. Without IREF the references' gates go to     mission, removal, return) with NR_EN high and low
+                 and the dividers stay on (0.7 mA at typical)     near 37 uA. Without IREF the references' gates go to      mission, removal, return) with NR_EN high and low
                                                                   their rails, VBB, the replica's collector and the copy    at every corner and at ff, 2.625 V, 85 C: own rows
                                                                   follower go to ground, the VCAS divider and the           standby_current (50 uA), standby_recovery (2 us),
-                                                                  followers' loads open, the detector's supply opens, and   standby_history (5 uA); planted fault
-                                                                  VSUP draws only while the test mode selects it            standby_divider_on.patch
-   F12  major    Switching every current off leaves no defined    A 15 uA divider holds VCAS near 0.62 of the line's DC,    standby bench, own rows standby_vce and
-                 voltage split across the HBTs                    VBB is grounded about 0.5 us after VCAS has fallen to     standby_vce_fast_hot (1.5 V over the whole run)
-                                                                  it, and the replica cascode's base opens, so that the
-                                                                  cells' middle nodes end at one level after either history
+                                                                  followers' loads open, the detector's supply and VSUP's   standby_history (5 uA); planted fault
+                                                                  divider open                                              standby_divider_on.patch
+   F12  major    Switching every current off leaves no defined    A 15 uA divider holds VCAS at 0.65 of the line's DC, a    standby bench, own rows standby_vce and
+                 voltage split across the HBTs                    kick of the divider sets the split after a ramp, VBB is   standby_vce_fast_hot (1.5 V over the whole run;
+                                                                  grounded about 0.5 us after IREF goes, and the replica    missed at the removal and returns of IREF, in
+                                                                  cascode's base opens                                      ``signoff/pending``)
    F13  major    NR_EN high with IREF absent puts 2 to 2.6 V on   absn forces NR off through the enable gate, which sits on standby bench with NR_EN high, own rows
-                 the thin-oxide feed devices                      vnf, and pcr is cut off from pcas once IREF is missing    standby_feed_lv and standby_feed_lv_fast_hot
+                 the thin-oxide feed devices                      vnf, and pcr is cut off from pcas by a transmission gate  standby_feed_lv and standby_feed_lv_fast_hot (met
+                                                                  once IREF is missing                                      in standby; missed while IREF falls, in
+                                                                                                                            ``signoff/pending``)
    ==== ======== ================================================ ========================================================= =================================================
 
 The NR cell's own in-band rows at the slow corners and its disabled loss
@@ -159,10 +161,11 @@ below.
    ID   Severity Failing case                                     Fix                                                       Covered by
    ==== ======== ================================================ ========================================================= =================================================
    F15  major    Whichever supply leads overstresses the HBTs on  The followers' loads hang from vline behind their own     sequence bench (VCC first, tee first, both in 10 ns;
-                 it, because the followers' loads hang from VCCF  switches, the replica's collector has a start-up path    IREF present and absent; NR_EN high) at every
-                 and the replica and cells from the tee           (xmst), pen is referred to vnf, VCAS starts near its      corner: own rows sequence_vce and sequence_feed_lv;
-                                                                  split on a 10 pF divider from vcol, and the detector's    the 50 us ramp in ``make sequence``
-                                                                  supply opens without IREF
+                 it, because the followers' loads hang from VCCF  switches, the replica's collector has a start-up path     IREF present and absent; NR_EN high) at every
+                 and the replica and cells from the tee           (xmst), pen is referred to vnf, a ramp of the line kicks  corner: own rows sequence_vce and sequence_feed_lv;
+                                                                  the VCAS divider for about 1 us, the followers' loads     the 50 us ramp in ``make sequence``
+                                                                  wait for the replica, and the detector's base has a
+                                                                  start-up path
    F16  major    NR runs with VCC absent, because the enable      The enable gate, the pass gate's well and the pull-ups    sequence bench, tee first: own row
                  inverter and the pass gate's well sit on VCC     of pen, pon, poff and nrd sit on vnf                      sequence_nr_vcc_absent (1%)
    F17  major    The bias holds only at IREF 100 uA               Replica source 1750/1 um with its reference 200/1 um,     dc bench at IREF 80 and 120 uA, 2.375 and 2.625 V,
