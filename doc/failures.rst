@@ -529,3 +529,14 @@ with NR enabled pcas has followed pcr up and cut the feed cascodes
 while their switches still conduct (2.5 V on the thin-oxide copy, 2.36 V
 on the NR HBTs). Three attempts and the analysis are in
 ``doc/attempts/standby_removal.rst``. The rows stay pending.
+
+31. Loads on the line's end outside the model
+---------------------------------------------
+
+Once the VBB followers' loads hung from vline, about 0.8 kohm of the
+bias sat across the collector line's 50 ohm termination, and the
+model's termination deck held R_TD alone. model_s21 read 0.22 dB at
+slow_hot (it was 0.10 dB) with its largest error at 4 to 6 GHz. The
+deck now holds the bias at its own levels with its vline port on the
+line's end, so its loads count in the termination, and the row reads
+0.09 dB.
