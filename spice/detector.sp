@@ -29,6 +29,7 @@ xcs1 tap gnd cap_cmim w=5.8u l=5.8u                     ; 51 fF, base node ratio
 xq1 col tap det gnd npn13G2 Nx=2                        ; 40 uA, Nx 2 halves gm RE and its corner spread
 xqc1 vccf vccf col gnd npn13G2 Nx=1                     ; diode load, Vce stays under 1.4 V at any current
 xcc1 col gnd cap_cmim w=25.8u l=25.8u                   ; 1 pF, returns the RF collector current
+xrd1 col vccf gnd rhigh w=0.5u l=100u b=0 m=1           ; 320 kohm, empties col when the supply opens
 xch1 det gnd cap_cmim w=54.7u l=54.7u                   ; 4.5 pF hold, 2.8 ns with re at 40 uA
 
 * A resistor collector load would saturate the follower while it sources
@@ -43,7 +44,17 @@ xcs2 tapref gnd cap_cmim w=5.8u l=5.8u
 xq2 colref tapref detref gnd npn13G2 Nx=2
 xqc2 vccf vccf colref gnd npn13G2 Nx=1
 xcc2 colref gnd cap_cmim w=25.8u l=25.8u
+xrd2 colref vccf gnd rhigh w=0.5u l=100u b=0 m=1
 xch2 detref gnd cap_cmim w=54.7u l=54.7u
+
+* start-up
+* xmst drives bias from the supply until ibd arrives, because the supply
+* opens ahead of ibd and the collectors rise with it. xmss, a quarter of
+* xmp0, then pulls start to vccf, so the path draws nothing in standby or
+* in mission mode.
+xmss start pgate vccf vccf sg13_hv_pmos w=1u l=2u ng=1   ; quarter unit
+xmst bias start vccf vccf sg13_hv_pmos w=2u l=0.45u ng=1 ; short, keeps bias ahead of a 10 ns ramp
+xcst start gnd cap_cmim w=7u l=7u                        ; 75 fF, so start stays low as vccf rises
 
 * wire loads
 xwo rfout gnd cparasitic c=1f
@@ -58,4 +69,5 @@ xwm mid gnd cparasitic c=1f
 xwi ibd gnd cparasitic c=2f
 xwp pgate gnd cparasitic c=2f
 xws isd gnd cparasitic c=2f
+xwst start gnd cparasitic c=2f
 .ends detector

@@ -52,13 +52,13 @@ The ports are listed below.
 |---|---|---|---|
 | RFIN | RF in | 50 ohm | AC-coupled by C_IN (10 pF) |
 | RFOUT | RF out | 50 ohm | DC feed from the bench bias tee at the supply voltage |
-| VCC | supply | 2.375 to 2.625 V | Bias, NR, detector, mux, level shifters |
+| VCC | supply | 2.375 to 2.625 V | Bias reference, detector, mux, level shifters; may rise before or after the bias tee |
 | VDD | supply | 1.08 to 1.32 V | Sequencer and level-shifter inputs |
 | GND | ground | 0 V | Common and substrate |
-| IREF | bias in | 100 uA | Sourced by the bench, 0.92 V on the pin at typical |
+| IREF | bias in | 100 uA, 80 to 120 uA | Sourced by the bench, 0.92 V on the pin at typical; 0 puts the IP in standby |
 | TEST | analog out | 0 to VCC | Open in mission mode, for a tester of 1 Mohm and 50 pF |
 | TCK, TMODE, RST_N | digital in | VDD | Tester clock (2 MHz at most), test mode, asynchronous reset |
-| NR_EN | digital in | VDD | NR enable while TMODE is low |
+| NR_EN | digital in | VDD | NR enable while TMODE is low: wideband (1) or low noise (0); NR stays off without IREF or VCC |
 
 ## 3. Results
 
@@ -277,7 +277,7 @@ On a fresh machine two commands do all the set-up:
 
 `signoff sim signoff/tolnar.toml NAME --corner tt [--at vdd=2.625]` runs one bench at typical by hand.
 `make layout-png` redraws the cells' pictures, `make crossings` reruns the
-crossing corners, and `make calibrate` remakes the detector calibration in
+crossing corners, `make sequence` runs every supply order at every corner, and `make calibrate` remakes the detector calibration in
 `benches/detector_calibration.toml` (generated, committed).
 `make model` runs the model at the four corners, and `make datasheet`
 redraws `doc/img/sparam.png`, `bandwidth.png`, `noise.png`,
@@ -295,7 +295,8 @@ eight cores, of which the whole IP's sign-off run is nearly all.
 | `spice/` | One block a file: gain_cell, nr_cell, ind_q10, bias, detector, test_mux, level_shift, and the levels above (amplifier, tolnar) |
 | `layout/` | The klayout.db script that draws gain_cell and nr_cell into `build/gds/`, the current-density check and its table of paths, and the script for their pictures in `doc/img/` |
 | `crossings/` | The crossing corners, run outside CI by `make crossings` into `doc/crossings.rst` |
-| `benches/` | ngspice decks named as the specification's benches, the fixture and the detector calibration |
+| `sequence/` | Every supply order at every corner, run outside CI by `make sequence` into `doc/sequence.rst` |
+| `benches/` | ngspice decks named as the specification's benches, the fixture, the detector calibration and the stressed-device includes that `measure/stress.py` generates |
 | `measure/` | Measurements that the benches' post steps run |
 | `rtl/` | The test-mode sequencer and its wrapper for d_cosim |
 | `flow/` | The ORFS configuration, constraints and the script of the `flow` bench |
