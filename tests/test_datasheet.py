@@ -190,6 +190,36 @@ def test_sequence_histories_known_answer(tmp_path):
     assert "no committed record yet" in words
 
 
+def test_sequence_history_without_iref_has_no_mission_time(tmp_path):
+    folder = tmp_path / "modes"
+    run, _ = modes_run(folder)
+    with open(folder / "spec" / "values.csv", "a") as values:
+        values.write("sequence_vce,tt order=vcc_first iref_on=0,1.25,V,schematic\n")
+        values.write("sequence_vce,slow order=vcc_first iref_on=0,1.33,V,schematic\n")
+    for corner in ("tt", "slow"):
+        point = folder / "spec" / "sequence" / f"{corner}_order_vcc_first_iref_on_0"
+        point.mkdir()
+        (point / "run.log").write_text("vce_max_v = 1.3\n")
+    run = generate.read_run(generate.read_config(MODES / "modes.toml"), folder)
+    pending = generate.read_pending(MODES / "pending")
+    lines = [generate.summarise(row, run, pending) for row in run.config.rows]
+    text = generate.sequence_part(run, lines, record=tmp_path / "none.rst")
+    assert cells_of(text, "order=vcc\\_first iref\\_on=0")[0] == "1.33 at slow"
+    assert cells_of(text, "order=vcc\\_first iref\\_on=0")[-1] == "none, IREF absent"
+    assert cells_of(text, "order=vcc\\_first")[-1] == "2.6"
+
+
+@pytest.mark.parametrize("setting, absent", [({"iref_on": "0"}, True), ({"iref_on": "1"}, False),
+                                             ({"order": "3"}, False)])
+def test_iref_absent_reads_the_setting(setting, absent):
+    assert generate.iref_absent(setting) is absent
+
+
+def test_iref_absent_garbled_fails():
+    with pytest.raises(DatasheetError, match="iref_on = on is not a number"):
+        generate.iref_absent({"iref_on": "on"})
+
+
 def test_sequence_record_is_cited_by_title(tmp_path):
     run, lines = modes_run(tmp_path / "modes")
     record = tmp_path / "sequence.rst"

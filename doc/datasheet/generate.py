@@ -756,11 +756,22 @@ def histories(run, lines):
     for line in lines:
         for value in run.values.get(line.row.name, []):
             history = " ".join(f"{name}={setting}" for name, setting in value.conditions.items())
-            entry = found.setdefault(history, {"points": [], "rows": {}})
+            entry = found.setdefault(history, {"points": [], "rows": {}, "conditions": value.conditions})
             if value.where not in entry["points"]:
                 entry["points"].append(value.where)
             entry["rows"].setdefault(line.row.name, []).append(value)
     return found
+
+
+def iref_absent(conditions):
+    """True for a history run with IREF off, which never reaches mission mode."""
+    setting = conditions.get("iref_on")
+    if setting is None:
+        return False
+    try:
+        return float(setting) == 0
+    except ValueError:
+        raise DatasheetError(f"iref_on = {setting} is not a number") from None
 
 
 def sequence_table(run, lines):
@@ -777,6 +788,10 @@ def sequence_table(run, lines):
             pick = max if line.row.high is not None else min
             worst = pick(values, key=lambda value: value.value)
             cells.append(f"{number(worst.value)} at {worst.corner}")
+        if iref_absent(entry["conditions"]):
+            cells.append("none, IREF absent")
+            body.append(cells)
+            continue
         times, bench = [], lines[0].row.bench
         for where in entry["points"]:
             time = printed(run, bench, "mission_us", where)

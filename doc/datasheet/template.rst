@@ -176,8 +176,14 @@ slightly lower -3 dB edge. NR_EN may change in mission mode, because the
 feed current ramps through the change.
 
 Standby is entered by taking IREF to 0. Without IREF the NR cells are
-forced off whatever NR_EN says, and every bias current stops. The test mode
-is described in section 7.
+forced off whatever NR_EN says, and every bias current stops. The held
+standby state and the return to mission mode meet their current and
+recovery rows. The entry and the return themselves do not yet hold every
+HBT under 1.5 V: the bias follows IREF down faster than the IREF-present
+gate acts, and the rows ``standby_vce`` and ``standby_feed_lv`` stand as
+missed in ``signoff/pending``. NR_EN should be taken low before IREF is
+removed, which keeps the thin-oxide feed devices within their rating.
+The test mode is described in section 7.
 
 ${modes}
 5.1 Low-noise mode

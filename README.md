@@ -64,8 +64,8 @@ The ports are listed below.
 
 Every figure below was made by `.ci/run` (`make test`: `signoff run` on
 `signoff/tolnar.toml`, `signoff/gain_cell.toml` and
-`signoff/nr_cell.toml`) on a fresh clone of commit 87ba316 on
-2026-12-23. The gain and NR cells are the extracted netlists of their
+`signoff/nr_cell.toml`) on a fresh clone of commit f3c4ff6 on
+2026-12-23, in 1294 s. The gain and NR cells are the extracted netlists of their
 drawn layouts (capacitance only); the bias, detector, test mux, level
 shifters and the line inductors are simulated from their schematics and
 models, and the sequencer from its RTL. The corners are tt (2.5 V,
@@ -79,38 +79,38 @@ The table gives the whole IP's rows.
 
 | Row | Limit | Typical | Worst | Worst at |
 |---|---|---|---|---|
-| S21, 1 to 22 GHz | at least 8 dB | 14.49 dB | 11.79 dB | slow_hot |
-| S11, 1 to 15 GHz | at most -7 dB | -13.15 dB | -11.61 dB | fast_cold |
-| S22, 1 to 15 GHz | at most -7 dB | -23.49 dB | -14.89 dB | slow_hot |
-| Rollett k, 0.1 to 60 GHz | above 1 | 4.17 | 4.17 | tt |
-| \|Delta\|, 0.1 to 60 GHz | below 1 | 0.26 | 0.39 | fast_cold |
-| VCC ripple at RFOUT, 1 MHz to 1 GHz | at most -20 dB | -48.1 dB | -45.9 dB | fast_cold |
-| Largest HBT Vce, 2.625 V | at most 1.5 V | 1.368 V | 1.421 V | slow_cold |
-| Largest HBT Vce, 20 mismatch samples | at most 1.5 V | | 1.394 V | tt |
-| NR bandwidth gain (typical only) | at least 6% | 2.2% (missed, recorded out of reach) | | |
-| Detector prediction of S21 at 10 GHz | within 1.5 dB | 0.02 dB (calibrated here) | 0.78 dB | slow_hot |
-| Detector prediction, 8 mismatch samples | within 1.5 dB | | 0.12 dB | tt |
-| Detector time constant | under 20 ns | 4.12 ns | 5.71 ns | slow_hot |
+| S21, 1 to 22 GHz | at least 8 dB | 14.49 dB | 11.82 dB | slow_hot |
+| S11, 1 to 15 GHz | at most -7 dB | -13.11 dB | -11.55 dB | fast_cold |
+| S22, 1 to 15 GHz | at most -7 dB | -24.70 dB | -15.10 dB | fast_cold |
+| Rollett k, 0.1 to 60 GHz | above 1 | 14.56 | 12.06 | slow_cold |
+| \|Delta\|, 0.1 to 60 GHz | below 1 | 0.29 | 0.38 | fast_cold |
+| VCC ripple at RFOUT, 1 MHz to 1 GHz | at most -20 dB | -45.2 dB | -44.0 dB | fast_cold |
+| Largest HBT Vce, 2.625 V | at most 1.5 V | 1.334 V | 1.366 V | slow_hot |
+| Largest HBT Vce, 20 mismatch samples | at most 1.5 V | | 1.367 V | tt |
+| NR bandwidth gain (typical only) | at least 6% | 2.3% (missed, recorded out of reach) | | |
+| Detector prediction of S21 at 10 GHz | within 1.5 dB | 0.03 dB (calibrated here) | 0.79 dB | slow_hot |
+| Detector prediction, 8 mismatch samples | within 1.5 dB | | 0.21 dB | tt |
+| Detector time constant | under 20 ns | 4.13 ns | 5.74 ns | slow_hot |
 | Power at 2.5 V (typical only) | at most 70 mW | 50.3 mW | | |
-| Model against the extracted S21, 1 to 22 GHz | within 1 dB | 0.07 dB | 0.10 dB | slow_hot |
-| Tone gain, 2, 10 and 20 GHz, whole IP | at least 8 dB | 14.46 dB | 11.76 dB | slow_hot |
-| Kick residue 3 to 4 ns after 20 ps | at most -30 dB | -66.5 dB | -62.7 dB | fast_cold |
-| S21 with 20 mismatch samples | at least 8 dB | | 13.48 dB | tt |
-| VBB loop decay after a 10 uA step | at most 0.1 | 4e-8 | 5e-8 | fast_cold |
+| Model against the extracted S21, 1 to 22 GHz | within 1 dB | 0.02 dB | 0.09 dB | slow_hot |
+| Tone gain, 2, 10 and 20 GHz, whole IP | at least 8 dB | 14.45 dB | 11.79 dB | slow_hot |
+| Kick residue 3 to 4 ns after 20 ps | at most -30 dB | -63.3 dB | -60.4 dB | fast_cold |
+| S21 with 20 mismatch samples | at least 8 dB | | 13.64 dB | tt |
+| VBB loop decay after a 10 uA step | at most 0.1 | 3e-8 | 6e-8 | fast_cold |
 | Test-mode steps read outside their window | 0 | 0 | 0 | every corner |
 | Test-mode steps checked, NR both ways | at least 6 | 8 | 8 | every corner |
 | Sequencer testbench failures, unknowns after reset | 0 | 0, 0 | | |
 | Sequencer setup and hold slack, slow and fast | at least 0 ns | | 148.69 ns, 0.17 ns | |
 | Sequencer violations after routing | 0 | 0 | | |
-| VBB loop phase margin (own row) | at least 45 degrees | 82.5 degrees | 80.4 degrees | fast_cold |
-| Replica current against 875 uA, NR on and off (own row) | within 2% | 0.52% | 1.23% | slow_hot, 2.375 V |
-| Gain-cell current change between NR states (own row) | under 2% | 0.62% | 0.94% | slow_cold, 2.375 V |
-| NR-on -3 dB edge, typical only (own row) | at least 94 GHz | 95.1 GHz | | |
-| NR start-up from a 1 us supply ramp (own row) | at most 3 us | 1.27 us | 1.47 us | slow_cold |
+| VBB loop phase margin (own row) | at least 45 degrees | 84.6 degrees | 82.6 degrees | fast_cold |
+| Replica current against 875 uA, NR on and off (own row) | within 2% | 0.78% | 1.06% | slow_cold, 2.375 V |
+| Gain-cell current change between NR states (own row) | under 2% | 0.69% | 0.82% | slow_cold, 2.375 V |
+| NR-on -3 dB edge, typical only (own row) | at least 94 GHz | 95.3 GHz | | |
+| NR start-up from a 1 us supply ramp (own row) | at most 3 us | 2.27 us | 2.44 us | slow_hot |
 | NR feed thin-oxide voltage, 2.625 V (own row) | at most 1.32 V | 1.10 V | 1.22 V | fast_cold |
-| Largest HBT Vce through NR_EN toggles, 2.625 V (own row) | at most 1.5 V | 1.393 V | 1.441 V | slow_cold |
-| NR feed thin-oxide voltage through NR_EN toggles, 2.625 V (own row) | at most 1.32 V | 1.19 V | 1.27 V | fast_cold |
-| NR settling after NR_EN rises, 2.625 V (own row) | at most 3 us | 2.20 us | 2.51 us | slow_hot |
+| Largest HBT Vce through NR_EN toggles, 2.625 V (own row) | at most 1.5 V | 1.411 V | 1.436 V | fast_cold |
+| NR feed thin-oxide voltage through NR_EN toggles, 2.625 V (own row) | at most 1.32 V | 1.18 V | 1.26 V | fast_cold |
+| NR settling after NR_EN rises, 2.625 V (own row) | at most 3 us | 1.95 us | 2.16 us | slow_hot |
 | Noise figure at 10 GHz (stretch) | at most 6 dB | 6.31 dB | 6.62 dB | slow_cold |
 | Gain ripple, 1 to 22 GHz (stretch) | at most 1 dB | 0.15 dB | 1.64 dB | slow_hot |
 
@@ -119,13 +119,54 @@ estimate from .noise. The NR bandwidth row is printed unmet and is
 recorded out of reach in the locked limits, with three attempt records
 in `doc/attempts/` (design review, finding F6). The other missed rows
 stand in `signoff/pending` with their reasons, and `doc/failures.rst`
-records the attempts on them. The three planted faults of
+records the attempts on them. The four planted faults of
 `signoff/tolnar.toml` (a base termination to ground, caught by s21;
 G4's collector on G1's node, caught by model_s21; a dwell one period
-short, caught by logic_bench) are caught. The layout fault of
+short, caught by logic_bench; the VCAS divider left on in standby,
+caught by standby_current) are caught. The layout fault of
 `signoff/gain_cell.toml` (a Via1 row left out) is caught by LVS, and
 that of `signoff/nr_cell.toml` (the NR collector hub narrowed beside its
 riser) by `make density`.
+
+The modes and supply conditions have rows of their own, from the same
+run. The low-noise rows run the sparam, noise and power benches with
+NR_EN low. The standby rows come from `benches/standby.sp`, which ramps
+the supplies with IREF at 0, restores IREF, removes it in 100 ns after
+mission mode and restores it again, with NR_EN low and high (the ff
+rows at 2.625 V and 85 C). The supply-order rows come from
+`benches/sequence.sp` with VCC first, the tee first and both in 10 ns,
+IREF present and absent; the 50 us ramps run in `make sequence`
+(`doc/sequence.rst`, every order at every corner, no row missed). The
+IREF rows run the dc and loop-gain benches at 80 and 120 uA.
+
+| Row | Limit | Typical | Worst | Worst at |
+|---|---|---|---|---|
+| Low-noise S21, 1 to 22 GHz | at least 8 dB | 14.40 dB | 11.90 dB | slow_hot |
+| Low-noise S11, 1 to 15 GHz | at most -7 dB | -12.99 dB | -11.45 dB | fast_cold |
+| Low-noise S22, 1 to 15 GHz | at most -7 dB | -24.74 dB | -15.10 dB | fast_cold |
+| Low-noise Rollett k, \|Delta\| | above 1, below 1 | 16.19, 0.33 | 6.45, 0.39 | fast_cold |
+| Low-noise noise figure at 10 GHz | at most 5 dB | 4.42 dB | 4.82 dB | slow_cold |
+| Low-noise power at 2.5 V (typical only) | at most 70 mW | 42.4 mW | | |
+| Standby supply current | at most 50 uA | 12.0 uA | 15.1 uA | fast_cold |
+| Standby supply current, ff, 2.625 V, 85 C | at most 50 uA | | 19.3 uA | NR_EN high |
+| Standby recovery after IREF returns | at most 2 us | 0.49 us (NR_EN low), 1.72 us (high) | 1.83 us | slow_hot |
+| Standby current, the two histories apart | at most 5 uA | 0.02 uA | 0.04 uA | ff, 85 C |
+| Largest HBT Vce over the standby run | at most 1.5 V | 2.19 V (missed) | 2.68 V | ff, 85 C |
+| Feed thin-oxide voltage over the standby run | at most 1.32 V | 0.87 V (NR_EN low), 2.55 V (high, missed) | 2.72 V | fast_cold |
+| Largest HBT Vce while the supplies rise | at most 1.5 V | 1.34 V | 1.42 V | slow_cold, 10 ns |
+| Feed thin-oxide voltage while the supplies rise | at most 1.32 V | 0.99 V | 1.21 V | fast_cold, tee first |
+| NR current with VCC absent | at most 1% | 7e-6% | 1e-5% | slow_cold |
+| Largest HBT Vce, IREF 80 and 120 uA | at most 1.5 V | 1.37 V | 1.43 V | slow_hot, 120 uA |
+| Replica current against 8.75 x IREF | within 2% | 1.14% | 1.93% | slow_cold, 120 uA, 2.375 V |
+| Gain-cell current change between NR states, IREF range | under 2% | 0.98% | 1.40% | slow_cold, 120 uA, 2.375 V |
+| VBB loop phase margin, IREF range | at least 45 degrees | 83.1 degrees | 80.8 degrees | fast_cold, 80 uA |
+| NR feed thin-oxide voltage, IREF range, 2.625 V | at most 1.32 V | 1.24 V | 1.327 V (missed) | fast_cold, 80 uA |
+
+The standby rows on Vce and the feed's thin-oxide voltage are missed at
+the removal and the returns of IREF, where the bias follows IREF faster
+than the IREF-present gate acts; the held standby state meets them. The
+NR feed's thin-oxide voltage at IREF 80 uA misses by 7 mV. Both stand in
+`signoff/pending`, with their attempts in `doc/attempts/`.
 
 The VBB loop's phase margin comes from `benches/vbb_loop.sp`, which
 breaks the loop at the replica's collector with a series probe (vloop,
