@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from stress_tables import flat_stress, write_run
 from measure import sequence, stress
 from measure.wrdata import MeasureError
 
@@ -53,24 +54,11 @@ def waves(order="tee_first", present=True, absent_currents=(16e-6, 30e-6), tau=T
     for name, enabled, leak in zip(sequence.CELLS, ENABLED, absent_currents):
         on = enabled * (1 - np.exp(-np.clip(time - last, 0, None) / tau)) * up if present else np.zeros_like(time)
         columns[name] = np.where(window, leak, on)
-    for index, name in enumerate(stress.HBT_NAMES):
-        columns[name] = np.full_like(time, 1.0 + 0.01 * index)
-    for index, name in enumerate(stress.FEED_NAMES):
-        columns[name] = np.full_like(time, 0.5 + 0.01 * index)
-    return columns
-
-
-def write_table(path, columns, names):
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
+    return flat_stress(columns, time)
 
 
 def write(folder, columns):
-    shared = [name for name in stress.HBT_NAMES + stress.FEED_NAMES if name in columns]
-    write_table(folder / "sequence.dat", columns, [name for name in columns if name not in shared])
-    write_table(folder / stress.TABLE, columns, ["time", *shared])
-    return folder
+    return write_run(folder, columns, "sequence.dat")
 
 
 # ============================================================

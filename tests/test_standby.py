@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from stress_tables import flat_stress, write_run
 from measure import standby, stress
 from measure.wrdata import MeasureError
 
@@ -45,24 +46,11 @@ def waves(holds=((30e-6, 2e-6, 8e-6), (32e-6, 2e-6, 9e-6)), taus=(TAU_BACK, TAU_
     for start, stop, tau in ((BACK, REMOVED, taus[0]), (AGAIN, END + 1, taus[1])):
         inside = (time >= start) & (time < stop)
         tee[inside] += (TEE_MISSION - tee[inside]) * (1 - np.exp(-(time[inside] - start) / tau))
-    for index, name in enumerate(stress.HBT_NAMES):
-        columns[name] = np.full_like(time, 1.0 + 0.01 * index)
-    for index, name in enumerate(stress.FEED_NAMES):
-        columns[name] = np.full_like(time, 0.5 + 0.01 * index)
-    return columns
-
-
-def write_table(path, columns, names):
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
+    return flat_stress(columns, time)
 
 
 def write(folder, columns):
-    shared = [name for name in stress.HBT_NAMES + stress.FEED_NAMES if name in columns]
-    write_table(folder / "standby.dat", columns, [name for name in columns if name not in shared])
-    write_table(folder / stress.TABLE, columns, ["time", *shared])
-    return folder
+    return write_run(folder, columns, "standby.dat")
 
 
 # ============================================================

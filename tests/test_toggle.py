@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from stress_tables import flat_stress, write_run
 from measure import stress, toggle
 from measure.wrdata import MeasureError
 
@@ -31,26 +32,11 @@ def waves(taus=(TAU_ON, TAU_ON), time=None):
         at_fall = ENABLED * (1 - np.exp(-(FALL - RISE) / tau))
         off = at_fall * np.exp(-np.clip(time - FALL, 0, None) / TAU_OFF)
         columns[name] = np.where(time < FALL, on, off)
-    for index, name in enumerate(stress.HBT_NAMES):
-        columns[name] = np.full_like(time, 1.0 + 0.01 * index)
-    for index, name in enumerate(stress.FEED_NAMES):
-        columns[name] = np.full_like(time, 0.5 + 0.01 * index)
-    return columns
-
-
-def write_table(path, columns, names):
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
+    return flat_stress(columns, time)
 
 
 def write(folder, columns):
-    """The bench's own table and the stress table, as the deck writes them."""
-    shared = [name for name in stress.HBT_NAMES + stress.FEED_NAMES if name in columns]
-    own = [name for name in columns if name not in shared]
-    write_table(folder / "toggle.dat", columns, own)
-    write_table(folder / stress.TABLE, columns, ["time", *shared])
-    return folder
+    return write_run(folder, columns, "toggle.dat")
 
 
 # ============================================================
