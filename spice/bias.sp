@@ -181,8 +181,8 @@ xmcsda kicks absn gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1      ; only without IR
 xccas vcas gnd cap_cmim w=57.7u l=57.7u                    ; 5 pF
 xrch1 vcol vcas gnd rhigh w=0.5u l=22.4u b=0 m=1            ; hold divider, about 15 uA, 0.65 of the line
 xrch2 vcas gnd gnd rhigh w=0.5u l=41.6u b=0 m=1
-xcch1 vcol vcas cap_cmim w=57.7u l=57.7u                    ; 10 pF against xccas's 5 pF, so VCAS
-xcch2 vcol vcas cap_cmim w=57.7u l=57.7u                    ; starts near its split on a fast ramp
+xcch1 vcol vcas cap_cmim w=57.7u l=57.7u                    ; 10 pF, lifts VCAS to about 0.43 of a fast
+xcch2 vcol vcas cap_cmim w=57.7u l=57.7u                    ; ramp against the cells' 8 pF, ahead of the kick
 
 * ============================================================
 * NR feed bias, gated by nr_en_h
