@@ -134,8 +134,9 @@ with the runs of ``signoff run signoff/tolnar.toml`` that cover them.
                                                                   divider open                                              standby_divider_on.patch
    F12  major    Switching every current off leaves no defined    A 15 uA divider holds VCAS at 0.65 of the line's DC, a    standby bench, own rows standby_vce and
                  voltage split across the HBTs                    kick of the divider sets the split after a ramp, VBB is   standby_vce_fast_hot (1.5 V over the whole run;
-                                                                  grounded about 0.5 us after IREF goes, and the replica    missed at the removal and returns of IREF, in
-                                                                  cascode's base opens                                      ``signoff/pending``)
+                                                                  grounded about 0.5 us after IREF goes, and the replica    missed at the removal and returns of IREF, and
+                                                                  cascode's base opens                                      in the held state at 85 C and 2.625 V, in
+                                                                                                                            ``signoff/pending``)
    F13  major    NR_EN high with IREF absent puts 2 to 2.6 V on   absn forces NR off through the enable gate, which sits on standby bench with NR_EN high, own rows
                  the thin-oxide feed devices                      vnf, and pcr is cut off from pcas by a transmission gate  standby_feed_lv and standby_feed_lv_fast_hot (met
                                                                   once IREF is missing                                      in standby; missed while IREF falls, in

@@ -540,3 +540,16 @@ slow_hot (it was 0.10 dB) with its largest error at 4 to 6 GHz. The
 deck now holds the bias at its own levels with its vline port on the
 line's end, so its loads count in the termination, and the row reads
 0.09 dB.
+
+32. Standby split at 85 C
+-------------------------
+
+With IREF at 0 the IP settles to one DC state, whichever way standby is
+entered. At 85 C and 2.625 V, at ss and ff, a gain cell's CE device reads
+over 1.5 V in that state, and entered from mission mode it reads higher
+still while it settles, which lasts well beyond the standby bench's 40 us
+holds. The hold divider keeps VCAS at 0.65 of the line's DC, the cut-off
+cascode's middle node settles a little under VCAS, and the CE device,
+with its base at 0 V, carries nearly all of it, the more so when hot. No
+fix is built; standby_vce and standby_vce_fast_hot stay in
+``signoff/pending``.

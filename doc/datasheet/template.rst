@@ -113,7 +113,9 @@ The ports of the IP are listed below.
 ${ranges}
 The reference current of 100 uA is sourced into IREF from outside, and the
 source must comply up to 1.5 V. The output line takes its DC from a bias tee
-at the VCC voltage.
+at the VCC voltage. The power-up figures of section 6 hold with a bias tee of
+5.6 uH with 0.5 ohm and a 1 uF DC block into the 50 ohm load, as in the
+sequence bench.
 
 The sign-off corners are listed below. The slow corners take the kit's
 worst-case resistors, capacitors and HBTs, and the fast corner its
@@ -145,7 +147,8 @@ ${own}
 ~~~~~~~~~~~~~~~~
 
 The stretch rows are printed and gate nothing. The noise figure is an
-estimate from ``.noise``.
+estimate from ``.noise``, with the 50 ohm source at the simulation
+temperature rather than at 290 K, so it reads low at 85 C and high at -20 C.
 
 ${stretch}
 4.4 Drawn cells
@@ -175,19 +178,26 @@ match and stability at every corner with a lower noise figure and a
 slightly lower -3 dB edge. NR_EN may change in mission mode, because the
 feed current ramps through the change.
 
-Standby is entered by taking IREF to 0. Without IREF the NR cells are
-forced off whatever NR_EN says, and every bias current stops. The held
-standby state and the return to mission mode meet their current and
-recovery rows. The entry and the return themselves do not yet hold every
-HBT under 1.5 V: the bias follows IREF down faster than the IREF-present
-gate acts, and the rows ``standby_vce`` and ``standby_feed_lv`` stand as
-missed in ``signoff/pending``. NR_EN should be taken low before IREF is
-removed, which keeps the thin-oxide feed devices within their rating.
-The test mode is described in section 7.
+Standby is entered by taking IREF to 0. Without IREF the NR cells are forced
+off whatever NR_EN says, and every bias current stops. The held standby
+state and the return to mission mode meet their current and recovery rows.
+The entry and the return themselves do not yet hold every HBT under 1.5 V:
+the bias follows IREF down faster than the IREF-present gate acts. The held
+standby state also misses the Vce row at 85 C and 2.625 V: the hold divider
+keeps VCAS at 0.65 of the line's DC, and each gain cell's CE device, with
+its base at 0 V, carries nearly all of it. The rows ``standby_vce``,
+``standby_vce_fast_hot`` and ``standby_feed_lv`` stand as missed in
+``signoff/pending``. NR_EN should be taken low before IREF is removed, which
+keeps the thin-oxide feed devices within their rating. The test mode is
+described in section 7.
 
 ${modes}
 5.1 Low-noise mode
 ~~~~~~~~~~~~~~~~~~
+
+The noise figure is an estimate from ``.noise``, with the 50 ohm source at
+the simulation temperature rather than at 290 K, so it reads low at 85 C and
+high at -20 C.
 
 ${low_noise}
 5.2 Standby
@@ -202,10 +212,12 @@ ${mode_plots}
 -----------
 
 VCC and the bias tee may come up in either order or together, each in
-10 ns to 50 us, with IREF present or absent. The sequence bench runs the
-supply orders at every corner. It reads every HBT's Vce and every feed
-MOS's terminal voltages as maxima over time, and the NR cells' current
-while VCC is absent.
+10 ns to 50 us, with IREF present or absent, where the tee is 5.6 uH with
+0.5 ohm and a 1 uF DC block into the 50 ohm load, as in the sequence bench.
+With a 1 uH tee, supplies that rise together in 10 ns take the cascode HBTs
+above 1.5 V. The sequence bench runs the supply orders at every corner. It
+reads every HBT's Vce and every feed MOS's terminal voltages as maxima over
+time, and the NR cells' current while VCC is absent.
 
 6.1 Supply order
 ~~~~~~~~~~~~~~~~
@@ -263,6 +275,16 @@ tester's charge never leaves VBB.
    * - 7
      - 1
      - VBB, base-line bias, through a copy of its follower
+
+The detector reading is DET with the RF applied less DET without it. DETREF
+is a drift check and is not subtracted: read as DET less DETREF, the
+prediction of S21 is off by more than 1.5 dB with mismatch.
+
+In the d_cosim build of the sequencer (Verilator, two states) the counters
+take their start state only on a falling edge of RST_N or TMODE while the
+other is high, so a simulation takes RST_N low once after TMODE has risen
+and before the first TCK edge. Without that edge the first step has no open
+period or discharge, and every step runs one period early.
 
 ${test}
 8. Layout

@@ -51,7 +51,7 @@ The ports are listed below.
 | Port | Kind | Level | Use |
 |---|---|---|---|
 | RFIN | RF in | 50 ohm | AC-coupled by C_IN (10 pF) |
-| RFOUT | RF out | 50 ohm | DC feed from the bench bias tee at the supply voltage |
+| RFOUT | RF out | 50 ohm | DC feed from a bias tee at the supply voltage; the power-up figures hold with a tee of 5.6 uH with 0.5 ohm and a 1 uF DC block into the 50 ohm load, as in the sequence bench |
 | VCC | supply | 2.375 to 2.625 V | Bias reference, detector, mux, level shifters; may rise before or after the bias tee |
 | VDD | supply | 1.08 to 1.32 V | Sequencer and level-shifter inputs |
 | GND | ground | 0 V | Common and substrate |
@@ -115,9 +115,11 @@ The table gives the whole IP's rows.
 | Gain ripple, 1 to 22 GHz (stretch) | at most 1 dB | 0.15 dB | 1.64 dB | slow_hot |
 
 The stretch rows are missed and gate nothing. The noise figure is an
-estimate from .noise. The NR bandwidth row is printed unmet and is
-recorded out of reach in the locked limits, with three attempt records
-in `doc/attempts/` (design review, finding F6). The other missed rows
+estimate from .noise, with the 50 ohm source at the simulation
+temperature rather than at 290 K, so it reads low at 85 C and high
+at -20 C. The NR bandwidth row is printed unmet and is recorded out of
+reach in the locked limits, with three attempt records in
+`doc/attempts/` (design review, finding F6). The other missed rows
 stand in `signoff/pending` with their reasons, and `doc/failures.rst`
 records the attempts on them. The four planted faults of
 `signoff/tolnar.toml` (a base termination to ground, caught by s21;
@@ -164,9 +166,12 @@ IREF rows run the dc and loop-gain benches at 80 and 120 uA.
 
 The standby rows on Vce and the feed's thin-oxide voltage are missed at
 the removal and the returns of IREF, where the bias follows IREF faster
-than the IREF-present gate acts; the held standby state meets them. The
-NR feed's thin-oxide voltage at IREF 80 uA misses by 7 mV. Both stand in
-`signoff/pending`, with their attempts in `doc/attempts/`.
+than the IREF-present gate acts. The held standby state also misses the
+Vce row at 85 C and 2.625 V: the hold divider keeps VCAS at 0.65 of the
+line's DC, and each gain cell's CE device, with its base at 0 V, carries
+nearly all of it. The NR feed's thin-oxide voltage at IREF 80 uA misses
+by 7 mV. These rows stand in `signoff/pending`, with their attempts in
+`doc/attempts/`.
 
 The VBB loop's phase margin comes from `benches/vbb_loop.sp`, which
 breaks the loop at the replica's collector with a series probe (vloop,
@@ -261,7 +266,12 @@ disabled must read under a tenth of ISN enabled. The sequencer runs in
 d_cosim as Verilator's build of `rtl/tolnar_seq_cosim.sv`, whose one
 input and one output vector carry {nr_en_pin, tmode, rst_n, tck} and
 {nr_en, discharge, sel[7:0]}. Its outputs reach the level shifters
-through bridges with 0.3 ns edges. `doc/failures.rst` (note 17) gives
+through bridges with 0.3 ns edges. In the d_cosim build (Verilator, two
+states) the counters take their start state only on a falling edge of
+RST_N or TMODE while the other is high, so a simulation takes RST_N low
+once after TMODE has risen and before the first TCK edge. Without that
+edge the first step has no open period or discharge, and every step runs
+one period early. `doc/failures.rst` (note 17) gives
 why Verilator rather than Icarus, and why a sg13g2_mux2_1 hands NR_EN
 from the pin to the sequencer.
 
